@@ -1,0 +1,36 @@
+# biaxial-sampler: simulation and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SAMPLE40_RUN := build/signoff/sampler.sim.sample40/spec/sample40/tt
+
+.PHONY: all sim test pytest signoff setup clean
+all: sim
+
+include rtl/rules.mk
+
+# Python packages that the measurements, the model and the tests import
+setup: build/setup.stamp
+build/setup.stamp: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# Whole sampler at typical, 40 MS/s, 9.375 MHz full-scale input
+sim: setup build/rtl/controller.vvp
+	signoff sim signoff/sampler.toml sample40 --corner tt
+	$(PYTHON) -m sampler.plot $(SAMPLE40_RUN)/sample40.dat build/sample40_tt.png
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup build/rtl/controller.vvp
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit $$?; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

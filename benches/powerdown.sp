@@ -1,0 +1,43 @@
+* powerdown: supply current and node levels after en falls, clock running and clock stopped
+.include cells/controller.spice
+.include cells/biaxial_sampler.spice
+.include benches/include/loads.spice
+
+* en is high from the start and falls at 1.0 us with the clock running and a
+* full-scale sine at the input. It rises again at 2.0 us while the input
+* settles to its common mode, the clock stops low at 2995 ns, and en falls
+* again at 3.05 us.
+.param fclk=40e6 fin={fclk*15/64} tstop_clock=2995n
+
+* supply and pins
+Vdd vdd 0 {vdd}
+Ven en_src 0 PWL(0 {vdd} 1.0u {vdd} 1.0001u 0 2.0u 0 2.0001u {vdd} 3.05u {vdd} 3.0501u 0)
+Ren en_src en 1k
+Vclk clk_raw 0 PULSE(0 {vdd} 5n 100p 100p {0.5/fclk-100p} {1/fclk})
+Bclk clk_src 0 V = time < {tstop_clock} ? v(clk_raw) : 0
+Rclk clk_src clk 50
+Rspeed speed vdd 1k
+
+* input, full-scale sine fading to its common mode from 2.0 us to 2.1 us
+Bfade fade 0 V = time < 2.0u ? 1 : (time > 2.1u ? 0 : (2.1u - time) / 100n)
+Binp src_p 0 V = 0.25 + 0.2 * v(fade) * sin(2 * pi * {fin} * time)
+Binn src_n 0 V = 0.25 - 0.2 * v(fade) * sin(2 * pi * {fin} * time)
+Rsp src_p inp 100
+Rsn src_n inn 100
+
+Xdut vdd 0 inp inn clk en speed outap outan outbp outbn valid biaxial_sampler
+Xload outap outan outbp outbn 0 next_stage
+Cvalid valid 0 10f
+
+.control
+tran 20n 3.8u 0 500p
+let isupply = -i(Vdd)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata powerdown.dat isupply
+linearize
+wrdata nodes.dat all
+rusage time
+.endc
+.end

@@ -1,0 +1,174 @@
+* bias_gen: constant-gm bias, start-up, power-down, bias_ok, references vr and vg
+
+.subckt bias_gen vdd vss en ib_a ib_b vr vg bias_ok
+
+* enable buffers
+xmen1n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmen1p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmen2n en_i en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmen2p en_i en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* switched analog supply
+* Every analog pmos sits on vdda, so power-down leaves only this hvt header
+* across the supply and every analog node can go to vss.
+xmhdr vdda en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmhdrpd vdda en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* beta-multiplier core, 10 uA a branch
+* n2 is four times n1 and both run near moderate inversion, which keeps the
+* current's temperature slope close to ptat; the pmos cascode on p2 holds its
+* drain still as vdd moves.
+xmcp1 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcp2 pc vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcpc vbn vbp pc vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmcbp vcn vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
+xmcbn vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmcn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcnc vbp vcn nc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmcn2 nc vbn nr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrcore nr vss vss sky130_fd_pr__res_high_po w=1 l=13.2
+
+* power-down clamps on the core
+xmpdp vbp en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpdc pc en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpdn vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpdcn vcn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpdoa oa en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpdob ob en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* channel bias sinks, 2x core
+xmouta oa vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmcasa ib_a vcn oa vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmoutb ob vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmcasb ib_b vcn ob vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* current detector
+* A resistor from vdd, not a current copy, pulls x up, so at a low supply,
+* where every device is subthreshold, x stays high until the core's nmos side
+* carries real current.
+xrxfix vdd x vss sky130_fd_pr__res_high_po w=0.35 l=250
+xmxcpy x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmxpd x en_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmxin xn x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmxip xn x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* start-up
+* Injects into vbp only while x says the core is down and en is high, so it
+* is off (static CMOS, no bias) once the core runs.
+xmsp1 s1 xn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmsp2 s en_b s1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmsn1 s xn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsn2 s en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsinj vbp s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* supply headroom detector
+* hd falls once vdd exceeds a pmos diode drop plus an nmos gate drop, both
+* near threshold, which tracks what the channels' input pair and switches need.
+xmgd g g vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmgs g vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhp hd vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.8 l=2 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xmhn hd g vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmhpd hd en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmgpd g en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmhin h hd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmhip h hd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* switch replica: an lvt nmos with its source on vr and its gate on vdda
+* hs falls once the replica, like a channel switch, has about 0.2 V of
+* overdrive; at ff this, not the diode pair, sets the threshold.
+xmsw hs vdda vr vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsp hs vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.8 l=2 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xmspd hs en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsin hsn hs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsip hsn hs vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* bias_ok logic
+xmgp1 z xn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmgp2 z h vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmgp3 z hsn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmgn1 z xn zm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmgn2 zm h zm2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmgn3 zm2 hsn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* schmitt inverter, so a slow supply ramp gives one clean edge
+* In power-down the feedback pmos alone would leave tp one threshold above vss.
+xmtp1 tp z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmtp2 ok1 z tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmtp3 tp ok1 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtn1 tn z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtn2 ok1 z tn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtn3 tn ok1 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtppd tp en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output buffer
+xmb1n ok2 ok1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmb1p ok2 ok1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmb2n bias_ok ok2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmb2p bias_ok ok2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* vg ladder
+xrl2 vdda vg vss sky130_fd_pr__res_high_po w=1 l=147.7
+xrl1 vg vss vss sky130_fd_pr__res_high_po w=1 l=33.6
+xmvgpd vg en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* vr reference: a small share of vdd plus a larger share of an nmos gate drop
+* The gate drop is high where the supply corner is low (ss) and low where it
+* is high (ff), so the sum holds vr near 0.33 V across corners and supply.
+xmqp vq vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqn vq vq vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqpd vq en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrra vdda vrref vss sky130_fd_pr__res_high_po w=0.35 l=333
+xrrb vq vrref vss sky130_fd_pr__res_high_po w=0.35 l=78
+xrrc vrref vss vss sky130_fd_pr__res_high_po w=0.35 l=54.5
+
+* vr buffer: two-stage miller amplifier in unity gain
+* A follower output stage would need its gate above the input pair's drain
+* range at 0.33 V, so the output is a common-source nmos with a pmos source.
+xmot ot vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmoi1 od vr ot ot sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmoi2 og vrref ot ot sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmol1 od od vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmol2 og od vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo2n vr og vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmo2p vr vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrz og cz vss sky130_fd_pr__res_high_po w=1 l=6
+xccomp cz vr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcvr vr vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+
+* power-down clamps on the buffer
+xmotpd ot en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmodpd od en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmogpd og en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmvrpd vr en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+cw1 vbp vss 20f
+cw2 vbn vss 30f
+cw3 nr vss 3f
+cw4 x vss 3f
+cw5 s vss 3f
+cw6 hd vss 3f
+cw7 g vss 2f
+cw27 hs vss 3f
+cw21 pc vss 3f
+cw23 nc vss 3f
+cw24 vcn vss 30f
+cw25 oa vss 3f
+cw26 ob vss 3f
+cw22 vdda vss 50f
+cw8 vrref vss 5f
+cw9 vq vss 5f
+cw10 og vss 5f
+cw20 cz vss 2f
+cw11 ot vss 3f
+cw12 od vss 3f
+cw13 en_b vss 5f
+cw14 en_i vss 5f
+cw15 bias_ok vss 10f
+cw16 vr vss 50f
+cw17 vg vss 50f
+cw18 ib_a vss 30f
+cw19 ib_b vss 30f
+
+.ends bias_gen

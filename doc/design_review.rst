@@ -1,0 +1,179 @@
+Design review
+=============
+
+The plan was reviewed by reading and hand calculation before any circuit was
+drawn, and again later from the specification alone. Each row gives the
+failing case that was found, how bad it is, what the design does about it,
+and the run that shows the fix. The last column says what that run shows
+today. Figures come from the sign-off run named in the README's results
+table (schematic, no layout yet) unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and what it shows today
+   * - DR1
+     - critical
+     - 40 MS/s reset at ss_hot. The two C2 between the virtual grounds count
+       twice to a differential step, so the OTA drives about 2.75 pF per side
+       in reset. At 150 µA the slewing takes most of the 12 ns track, and the
+       residue left on C2 enters the next held value three times. A final
+       value taken from a longer hold of the same sample carries the same
+       residue and hides it.
+     - OTA sized for 2.5 mS at ss_hot and at least 250 µA of net output
+       current per side. The settle bench compares the first held value
+       after a full-scale step with the same channel's fifth sample, held
+       with the clock stopped until it no longer moves.
+     - settle at every corner (row settling), sample40 at every corner.
+       DR1_TODAY
+   * - DR2
+     - major
+     - Offset at tt and ss_cold. In reset the output sits at Vg, where a
+       cascoded NMOS sink has little headroom and the gain falls to 20 to
+       30 dB. The held offset is 3 Vos (1/(1 + A_reset) - 1/A_hold).
+     - At least 40 dB of DC gain at the reset level as well as 60 dB in hold.
+     - loop prints both DC gains at every corner, offset runs 30 mismatch
+       samples at tt (row offset_mismatch). DR2_TODAY
+   * - DR3
+     - critical
+     - Power-down with S1 open leaves every vx at the input common mode
+       through R, four nodes far from a rail.
+     - An idle channel closes S1 with its φ1 switches, so vx sits within
+       10 mV of ground. The datasheet gives the power-down input load.
+     - powerdown at every corner, clock running with a full-scale sine and
+       clock stopped with the input at its common mode. Every node of the
+       project's own cells is checked, not a hand-made list. DR3_TODAY
+   * - DR4
+     - critical
+     - Supply ramp with en high. A controller reset only by en starts with
+       unknown registers, or counts from the first clock edge while the bias
+       is still down.
+     - The controller is held in reset, asserted at once and released
+       through two flip-flops, while en and bias_ok are not both high.
+       bias_ok also needs enough supply for the switches and the OTA (see
+       R4 below).
+     - wake with supply ramps of 0.1 and 10 µs (row valid_after_settling),
+       startup with the same ramps (row bias_startup), and the logic
+       bench's reset test with en high and bias_ok low (row logic_reset).
+       DR4_TODAY
+   * - DR5
+     - major
+     - Power-down with the clock running at ff_hot. An ungated clock tree
+       switches about 2 µA, and a clock stopped before en falls must not
+       stop the power-down.
+     - The kit clock gate at the clk pin, gated by the buffered en, and an
+       asynchronous controller reset.
+     - powerdown at ff_hot with the clock running and with it stopped
+       before en falls (row powerdown_current). The controller's own
+       flip-flops are not simulated (d_cosim draws nothing). DR5_TODAY
+   * - DR6
+     - major
+     - 20 MS/s mode. Pull-downs on channel B's references ground the shared
+       Vr and Vg, and channel A's hold CM falls. Separately, 7 µA of switched
+       charge through a weak Vr tap moves the hold CM.
+     - Series switches cut each channel's references before its pull-downs
+       act. Vr comes from a source of at most 1 kΩ.
+     - sample20 prints the shared Vr and Vg and channel A's hold CM,
+       sample40 prints the hold CM of both channels. DR6_TODAY
+   * - DR7
+     - major
+     - Wake at ss_cold. Valid at a fixed time can come before the first good
+       sample when the bias is slow.
+     - run is released with the controller's reset, which waits for
+       bias_ok. N_valid is the measured ss_cold settling plus at least
+       100 ns.
+     - wake prints valid time minus settling time for each wake-up (figure
+       wake.valid_margin_ns), and a planted logic fault that shortens
+       N_valid must be caught. DR7_TODAY
+   * - DR8
+     - major
+     - 40 MS/s. If sel changed on the rising clock edge, the channel entering
+       hold would see a short φ1 pulse and lose its held charge.
+     - sel changes on the falling edge and reaches the NAND gates after the
+       clock edge.
+     - sample40 counts extra φ1 pulses of each channel over the record (must
+       be zero) and prints the sampling skew. DR8_TODAY
+   * - DR9
+     - major
+     - SNDR with mismatch. (Rs + R + R_on) C1 turns R mismatch into skew,
+       and the gating cells add more. The model had no sampling instant.
+     - R at least 2 µm wide, and the sampling edge through nand2_4 and
+       inv_4.
+     - The model with a sampling delay per channel and its planted fault are
+       not built yet, and stand in the pending list. sample40 prints the
+       nominal skew. DR9_TODAY
+   * - DR10
+     - minor
+     - Noise at 70 C. Reset-phase OTA noise enters the held value three
+       times, nine in power, so the budget gives about 50.5 dB.
+     - The model's noise term is nine times the reset-phase output noise
+       plus the hold-phase noise plus 2kT/C1, each from .noise, reported
+       as an estimate.
+     - Not built yet (the model), in the pending list.
+   * - DR11
+     - minor
+     - A speed edge near a clock edge, sampled by several flip-flops, can
+       skip the restart.
+     - speed passes through two flip-flops once, and every decision uses
+       that copy.
+     - The logic bench steps speed at every offset across one clock period
+       (row logic_bench). DR11_TODAY
+   * - DR12
+     - minor
+     - CI time. About 280 CPU minutes of benches, and faults aimed at long
+       benches rerun many of them.
+     - offset and feedthrough run the channels, phase generators and bias
+       without the controller. The circuit fault is aimed at feedthrough.
+     - CI prints the CPU time of each bench. DR12_TODAY
+   * - DR13
+     - minor
+     - Power-down at 1.45 V with a bridge whose high level is fixed at
+       1.35 V leaves PMOS of the kit cells partly on.
+     - Every bridge level follows the corner's vdd, and every bridge and
+       gate delay is set.
+     - powerdown at ff_hot (row powerdown_current). DR13_TODAY
+   * - R1
+     - major
+     - The settle bench could not see incomplete hold settling. Every hold
+       starts afresh from reset and lasts the same time, so a slow hold makes
+       both the first sample and a reference taken four samples later short
+       by the same amount, and the comparison reads zero.
+     - The clock stops during the later sample's hold, and the value at the
+       end of that long hold is the final value. The bench also prints the
+       hold error and the reset memory on their own.
+     - settle (row settling, figures hold_error_pct and memory_error_pct).
+       R1_TODAY
+   * - R2
+     - major
+     - The model has no static nonlinearity, so a third harmonic from OTA
+       gain variation over the swing would be missed by both the transistor
+       record (which has no noise or mismatch) and the model.
+     - The model must carry static nonlinearity coefficients per channel,
+       fitted to transistor held values at several input levels at the same
+       corner and mismatch draw.
+     - Not built yet (the model), in the pending list. sample40 prints the
+       transistor SFDR at every corner meanwhile.
+   * - R3
+     - major
+     - The next stage gets only clk and valid and cannot tell which cycle
+       belongs to channel A, since the sequence starts from an asynchronous
+       reset release.
+     - valid rises on the falling clock edge at which sel switches to
+       channel A, so the first falling clock edge after valid always
+       samples channel A. The port table says so.
+     - The logic bench checks the rule against its reference model, and
+       sample40 prints first_valid_is_a. R3_TODAY
+   * - R4
+     - major
+     - On a slow supply ramp with en high, a current detector raises
+       bias_ok near 1.0 V at ss_cold, long before the switches and the OTA
+       can work, and valid follows.
+     - bias_ok also needs a headroom replica to pass, so it stays low until
+       the supply is usable.
+     - startup and its slow-ramp case print the supply at which bias_ok
+       rises. R4_TODAY

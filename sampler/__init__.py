@@ -1,0 +1,1 @@
+"""Measurements on biaxial-sampler bench waveforms."""

@@ -1,0 +1,338 @@
+"""Figures of the sampler benches from the waveforms their decks write.
+
+Run as `python3 -m sampler.post BENCH` after the deck, with SIGNOFF_DIR
+(the run folder) and SIGNOFF_VDD set. Prints "name = value" lines and exits
+non-zero when a waveform is missing or cannot be measured.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .netlist import floating_nodes
+from .waveform import WaveformError, at, crossings, load, mean_between, vector
+
+FULL_SCALE = 0.4
+SETTLE_TOLERANCE_PCT = 0.1
+
+
+def first_rise(waves, name, level):
+    edges = crossings(waves["time"], vector(waves, name), level, "rise")
+    if not edges.size:
+        raise WaveformError(f"{name} never rises")
+    return edges[0]
+
+
+def clock_period(waves, level):
+    edges = crossings(waves["time"], vector(waves, "clk"), level, "rise")
+    if edges.size < 3:
+        raise WaveformError("fewer than three clock edges")
+    return float(np.median(np.diff(edges)))
+
+
+def channel(waves, name, level):
+    """Sampling instants, hold ends and held values of channel a or b."""
+    return measure.held_values(
+        waves["time"], vector(waves, f"vout{name}"),
+        vector(waves, f"phi1e_{name}"), vector(waves, f"phi2_{name}"), level)
+
+
+def hold_common_mode(waves, name, ends):
+    return at(waves["time"], vector(waves, f"cm{name}"), ends - measure.HOLD_MARGIN).mean()
+
+
+def sampling_delay(waves, name, level, start, stop):
+    """Mean delay from the clock pin's falling edge to phi1e falling."""
+    time = waves["time"]
+    clock_falls = crossings(time, vector(waves, "clk"), level, "fall")
+    samples = crossings(time, vector(waves, f"phi1e_{name}"), level, "fall")
+    samples = samples[(samples > start) & (samples < stop)]
+    delays = []
+    for sample in samples:
+        before = clock_falls[clock_falls < sample]
+        if before.size:
+            delays.append(sample - before[-1])
+    if not delays:
+        raise WaveformError(f"no sampling edge of channel {name} in the record")
+    return float(np.mean(delays))
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def sample40(waves, vdd):
+    level = vdd / 2
+    period = clock_period(waves, level)
+    valid = first_rise(waves, "valid", level)
+    a = channel(waves, "a", level)
+    b = channel(waves, "b", level)
+    instants, values, owner = measure.interleave((a[0], a[2]), (b[0], b[2]))
+    keep = instants > valid
+    if keep.sum() < 64:
+        raise WaveformError(f"{keep.sum()} samples after valid, 64 needed")
+    record = values[keep][:64]
+    start = instants[keep][0] - period / 2
+    stop = start + 64 * period
+    sndr, sfdr = measure.spectrum_figures(record, 15)
+    time = waves["time"]
+    extra = {}
+    for name in ("a", "b"):
+        pulses = crossings(time, vector(waves, f"phi1_{name}"), level, "rise")
+        extra[name] = int(((pulses > start) & (pulses < stop)).sum()) - 32
+    in_record = lambda channel_holds: channel_holds[1][(channel_holds[0] > start) & (channel_holds[1] < stop)]
+    cm_a = hold_common_mode(waves, "a", in_record(a))
+    cm_b = hold_common_mode(waves, "b", in_record(b))
+    report({
+        "sndr_db": sndr,
+        "sfdr_db": sfdr,
+        "power_mw": 1e3 * vdd * mean_between(time, vector(waves, "isupply"), start, stop),
+        "valid_ns": 1e9 * valid,
+        "first_valid_is_a": float(owner[keep][0] == 0),
+        "extra_phi1_a": extra["a"],
+        "extra_phi1_b": extra["b"],
+        "skew_ps": 1e12 * (sampling_delay(waves, "a", level, start, stop)
+                           - sampling_delay(waves, "b", level, start, stop)),
+        "hold_cm_a_mv": 1e3 * cm_a,
+        "hold_cm_b_mv": 1e3 * cm_b,
+        "hold_cm_error_mv": 1e3 * max(abs(cm_a - vdd / 2), abs(cm_b - vdd / 2)),
+        "vr_mv": 1e3 * mean_between(time, vector(waves, "vr"), start, stop),
+        "vg_mv": 1e3 * mean_between(time, vector(waves, "vg"), start, stop),
+    })
+
+
+def sample20(waves, vdd):
+    level = vdd / 2
+    period = clock_period(waves, level)
+    valid = first_rise(waves, "valid", level)
+    instants, ends, values = channel(waves, "a", level)
+    keep = instants > valid
+    if keep.sum() < 32:
+        raise WaveformError(f"{keep.sum()} samples after valid, 32 needed")
+    record = values[keep][:32]
+    start = instants[keep][0] - period / 2
+    stop = start + 32 * period
+    sndr, sfdr = measure.spectrum_figures(record, 15)
+    time = waves["time"]
+    edges = sum(measure.count_edges(time, vector(waves, f"{name}_b"), level)
+                for name in ("phi1", "phi1e", "phi2", "s1"))
+    cm_a = hold_common_mode(waves, "a", ends[keep][:32])
+    report({
+        "sndr_db": sndr,
+        "sfdr_db": sfdr,
+        "idle_edges": edges,
+        "power_mw": 1e3 * vdd * mean_between(time, vector(waves, "isupply"), start, stop),
+        "hold_cm_a_mv": 1e3 * cm_a,
+        "hold_cm_error_mv": 1e3 * abs(cm_a - vdd / 2),
+        "vr_a_mv": 1e3 * mean_between(time, vector(waves, "vr_a"), start, stop),
+        "vg_a_mv": 1e3 * mean_between(time, vector(waves, "vg_a"), start, stop),
+    })
+
+
+def settle(waves, vdd):
+    """Full-scale step, then the clock stops in a later hold of the same channel.
+
+    The channel that samples first after the step is followed for five of its
+    samples. The clock stops during the fifth one's hold, so its value at the
+    end of the record is the settled held value, free of reset memory and of
+    incomplete hold settling. The first sample is compared with it.
+    """
+    level = vdd / 2
+    time = waves["time"]
+    step = crossings(time, vector(waves, "vin"), 0.0, "rise")
+    if not step.size:
+        raise WaveformError("the input step is not in the record")
+    step = step[0]
+    if at(time, vector(waves, "valid"), step)[0] < level:
+        raise WaveformError("valid is low at the step")
+    firsts = {}
+    for name in ("a", "b"):
+        instants = crossings(time, vector(waves, f"phi1e_{name}"), level, "fall")
+        firsts[name] = instants[instants > step]
+    name = min(firsts, key=lambda key: firsts[key][0] if firsts[key].size else np.inf)
+    instants = firsts[name]
+    if instants.size != 5:
+        raise WaveformError(f"channel {name} took {instants.size} samples after the step, 5 expected")
+    vout = vector(waves, f"vout{name}")
+    holds = crossings(time, vector(waves, f"phi2_{name}"), level, "fall")
+    first_end = holds[holds > instants[0]][0]
+    if holds[-1] > instants[-1]:
+        raise WaveformError("the last hold ended; the clock did not stop")
+    hold_time = first_end - instants[0]
+    first = measure.held_at(time, vout, instants[0], first_end)
+    normal = measure.held_at(time, vout, instants[-1], instants[-1] + hold_time)
+    final = measure.held_at(time, vout, instants[-1], time[-1])
+    report({
+        "error_pct": measure.relative_error_pct(first, final),
+        "hold_error_pct": measure.relative_error_pct(normal, final),
+        "memory_error_pct": 100 * abs(first - normal) / abs(final),
+        "final_mv": 1e3 * final,
+        "channel_b": float(name == "b"),
+    })
+
+
+def feedthrough(waves, vdd, frequency):
+    """Input tone in the outputs while both channels hold with the clock stopped."""
+    level = vdd / 2
+    time = waves["time"]
+    clock_stop = crossings(time, vector(waves, "clk"), level, "fall")[-1]
+    start = clock_stop + 20e-9
+    window = time > start
+    if time[-1] - start < 1.5 / frequency:
+        raise WaveformError("less than 1.5 input periods after the clock stopped")
+    source = measure.sine_amplitude(time[window], vector(waves, "vin")[window], frequency)
+    figures = {}
+    for name in ("a", "b"):
+        held = measure.sine_amplitude(time[window], vector(waves, f"vout{name}")[window], frequency)
+        figures[f"ratio_{name}_db"] = 20 * np.log10(held / source)
+    figures["ratio_db"] = max(figures.values())
+    figures["input_amplitude_mv"] = 1e3 * source
+    report(figures)
+
+
+def offset(waves, vdd):
+    """Held-value difference of A and B at zero input, mean of their last holds."""
+    level = vdd / 2
+    held = {}
+    for name in ("a", "b"):
+        values = channel(waves, name, level)[2]
+        if values.size < 3:
+            raise WaveformError(f"channel {name} held {values.size} samples, 3 needed")
+        held[name] = values[-2:].mean()
+    report({
+        "difference_mv": 1e3 * (held["a"] - held["b"]),
+        "held_a_mv": 1e3 * held["a"],
+        "held_b_mv": 1e3 * held["b"],
+    })
+
+
+def wake_case(waves, level, start, stop, enable):
+    """Settling and valid figures of one wake-up between start and stop."""
+    time = waves["time"]
+    window = (time >= start) & (time <= stop)
+    part = {name: values[window] for name, values in waves.items()}
+    a = channel(part, "a", level)
+    b = channel(part, "b", level)
+    finals = {}
+    for name, holds in (("a", a), ("b", b)):
+        if holds[2].size < 8:
+            raise WaveformError(f"channel {name} held {holds[2].size} samples, 8 needed")
+        finals[name] = holds[2][-3:].mean()
+    instants, values, owner = measure.interleave((a[0], a[2]), (b[0], b[2]))
+    final = np.where(owner == 0, finals["a"], finals["b"])
+    settled = measure.first_settled(instants, values, final, SETTLE_TOLERANCE_PCT)
+    valid = crossings(part["time"], vector(part, "valid"), level, "rise")
+    if not valid.size:
+        raise WaveformError(f"valid never rises between {start:.3g} and {stop:.3g} s")
+    first_valid = np.nonzero(instants > valid[0])[0]
+    if not first_valid.size:
+        raise WaveformError("no sample after valid")
+    index = first_valid[0]
+    return {
+        "time_ns": np.inf if settled is None else 1e9 * (settled - enable),
+        "valid_ns": 1e9 * (valid[0] - enable),
+        "valid_error_pct": measure.relative_error_pct(values[index], final[index]),
+        "margin_ns": -np.inf if settled is None else 1e9 * (valid[0] - settled),
+    }
+
+
+def wake(waves, vdd, cases):
+    """cases: (label, start, stop, reference) for each wake-up in the record.
+
+    The reference is "en" (the enable pin's rise) or "vdd" (the supply
+    reaching 99% of its final value).
+    """
+    level = vdd / 2
+    time = waves["time"]
+    figures = {}
+    for label, start, stop, reference in cases:
+        window = (time >= start) & (time <= stop)
+        signal = {"en": "en", "vdd": "vdd"}[reference]
+        threshold = level if reference == "en" else 0.99 * vdd
+        edges = crossings(time[window], vector(waves, signal)[window], threshold, "rise")
+        if not edges.size:
+            raise WaveformError(f"{label}: {signal} does not rise")
+        case = wake_case(waves, level, start, stop, edges[0])
+        for name, value in case.items():
+            figures[f"{label}_{name}"] = value
+    figures["time_ns"] = figures["en_time_ns"]
+    figures["valid_error_pct"] = max(figures[f"{label}_valid_error_pct"] for label, *_ in cases)
+    figures["valid_margin_ns"] = min(figures[f"{label}_margin_ns"] for label, *_ in cases)
+    report(figures)
+
+
+def powerdown(folder, vdd, cases, netlist_files):
+    """Supply current and floating nodes at the end of each power-down case.
+
+    cases: (label, start, stop) windows over which the supply current is
+    averaged; node voltages are read at stop.
+    """
+    waves = load(folder / "powerdown.dat")
+    nodes = load(folder / "nodes.dat")
+    time = waves["time"]
+    figures, names = {}, {}
+    for label, start, stop in cases:
+        figures[f"{label}_current_ua"] = 1e6 * mean_between(time, vector(waves, "isupply"), start, stop)
+        voltages = {name: at(nodes["time"], values, stop)[0]
+                    for name, values in nodes.items() if name != "time"}
+        names[label] = floating_nodes(voltages, vdd, 0.05, netlist_files)
+        figures[f"{label}_floating_nodes"] = len(names[label])
+    figures["current_ua"] = max(figures[f"{label}_current_ua"] for label, *_ in cases)
+    figures["floating_nodes"] = max(figures[f"{label}_floating_nodes"] for label, *_ in cases)
+    report(figures)
+    for label, floating in names.items():
+        for name, value in floating:
+            print(f"floating in {label}: {name} at {1e3 * value:.1f} mV")
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m sampler.post BENCH", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("SIGNOFF_VDD is not set to a number", file=sys.stderr)
+        return 2
+    handlers = {
+        "sample40": sample40,
+        "sample20": sample20,
+        "settle": settle,
+        "feedthrough": lambda waves, vdd: feedthrough(waves, vdd, FEEDTHROUGH_FREQUENCY),
+        "offset": offset,
+        "wake": lambda waves, vdd: wake(waves, vdd, WAKE_CASES),
+    }
+    if bench not in handlers and bench != "powerdown":
+        print(f"unknown bench {bench!r}", file=sys.stderr)
+        return 2
+    try:
+        if bench == "powerdown":
+            powerdown(folder, vdd, POWERDOWN_CASES, sorted(Path("cells").glob("*.spice")))
+        else:
+            handlers[bench](load(folder / f"{bench}.dat"), vdd)
+    except WaveformError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+# Bench timing, as the decks set it
+FEEDTHROUGH_FREQUENCY = 9e6
+WAKE_CASES = (
+    ("en", 0.0, 1.4e-6, "en"),
+    ("ramp_fast", 1.5e-6, 3.0e-6, "vdd"),
+    ("ramp_slow", 3.1e-6, 14.6e-6, "vdd"),
+)
+POWERDOWN_CASES = (
+    ("clock_running", 1.8e-6, 2.0e-6),
+    ("clock_stopped", 3.6e-6, 3.8e-6),
+)
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,128 @@
+import numpy as np
+import pytest
+
+from sampler import post
+from sampler.netlist import floating_nodes, own_net, subcircuits
+from sampler.waveform import WaveformError
+
+VDD = 1.35
+
+
+def figures(capsys):
+    values = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return values
+
+
+def clock(time, period, stop):
+    position = np.mod(time, period)
+    return np.where((position < period / 2) & (time < stop), VDD, 0.0)
+
+
+@pytest.mark.parametrize("louder", ["a", "b"])
+def test_feedthrough_reports_the_worse_channel(capsys, louder):
+    time = np.linspace(0, 600e-9, 30001)
+    vin = 0.4 * np.sin(2 * np.pi * 9e6 * time)
+    quiet = 0.6 + 0.004 * np.sin(2 * np.pi * 9e6 * time)
+    loud = 0.6 + 0.04 * np.sin(2 * np.pi * 9e6 * time + 1.0)
+    waves = {"time": time, "vin": vin, "clk": clock(time, 25e-9, 200e-9),
+             "vouta": loud if louder == "a" else quiet,
+             "voutb": quiet if louder == "a" else loud}
+    post.feedthrough(waves, VDD, 9e6)
+    result = figures(capsys)
+    assert result["ratio_db"] == pytest.approx(-20.0, abs=0.01)
+    assert result[f"ratio_{louder}_db"] == pytest.approx(-20.0, abs=0.01)
+
+
+def test_feedthrough_needs_time_after_the_clock_stops():
+    time = np.linspace(0, 300e-9, 3001)
+    waves = {"time": time, "vin": np.zeros_like(time), "clk": clock(time, 25e-9, 250e-9),
+             "vouta": np.zeros_like(time), "voutb": np.zeros_like(time)}
+    with pytest.raises(WaveformError):
+        post.feedthrough(waves, VDD, 9e6)
+
+
+def sampled(time, held_by_sample, delay):
+    """vdiff, phi1e and phi2 of one channel sampling every 50 ns."""
+    position = np.mod(time - delay, 50e-9)
+    index = ((time - delay) // 50e-9).astype(int).clip(0, len(held_by_sample) - 1)
+    phi1e = np.where(position < 12e-9, VDD, 0.0)
+    phi2 = np.where((position > 12.4e-9) & (position < 49.6e-9), VDD, 0.0)
+    vdiff = np.where(position < 12e-9, 0.001, 0.001 + np.asarray(held_by_sample)[index])
+    return vdiff, phi1e, phi2
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_is_a_minus_b(capsys, sign):
+    time = np.linspace(0, 500e-9, 50001)
+    a = sampled(time, [sign * 0.002] * 10, 0.0)
+    b = sampled(time, [0.0] * 10, 25e-9)
+    waves = {"time": time, "vouta": a[0], "phi1e_a": a[1], "phi2_a": a[2],
+             "voutb": b[0], "phi1e_b": b[1], "phi2_b": b[2]}
+    post.offset(waves, VDD)
+    assert figures(capsys)["difference_mv"] == pytest.approx(sign * 2.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("late", ["a", "b"])
+def test_wake_reports_the_later_settling_channel(capsys, late):
+    time = np.linspace(0, 1.4e-6, 140001)
+    slow = [0.1] * 12 + [0.3] * 16
+    fast = [0.1] * 4 + [0.3] * 24
+    a = sampled(time, slow if late == "a" else fast, 0.0)
+    b = sampled(time, fast if late == "a" else slow, 25e-9)
+    waves = {"time": time, "en": np.where(time > 20e-9, VDD, 0.0),
+             "valid": np.where(time > 900e-9, VDD, 0.0),
+             "vouta": a[0], "phi1e_a": a[1], "phi2_a": a[2],
+             "voutb": b[0], "phi1e_b": b[1], "phi2_b": b[2]}
+    post.wake(waves, VDD, (("en", 0.0, 1.4e-6, "en"),))
+    result = figures(capsys)
+    last_unsettled = 11 * 50e-9 + 12e-9 + (25e-9 if late == "b" else 0.0)
+    settled = last_unsettled + 25e-9
+    assert result["time_ns"] == pytest.approx(1e9 * (settled - 20e-9), abs=0.05)
+    assert result["valid_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+NETLIST = """\
+* test cells
+.subckt biaxial_sampler vdd vss inp inn clk en speed outap outan outbp outbn valid
+Xch_a vdd vss inp inn outap outan vr vg ib_a phi1_a phi1e_a phi2_a s1_a run_a sh_channel
+Xgate clk en vss vss vdd vdd clk_gated sky130_fd_sc_hd__dlclkp_4
+.ends
+.subckt sh_channel vdd vss inp inn outp outn vr vg ib phi1 phi1e phi2 s1 run
+Xr1 inp vxp vss sky130_fd_pr__res_high_po w=2 l=10
++ mult=1
+Xs1 vxp s1 vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+.ends
+"""
+
+
+def test_floating_nodes_skip_kit_internals(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    voltages = {"xdut.xch_a.vxp": 0.2, "xdut.xch_a.xr1.rb": 0.2,
+                "xdut.xgate.a_1_2#": 0.7, "xdut.vr": 0.01, "outap": 1.34, "src_p": 0.6}
+    result = floating_nodes(voltages, VDD, 0.05, [path])
+    assert result == [("xdut.xch_a.vxp", 0.2)]
+    assert subcircuits([path])["sh_channel"]["xr1"] == "sky130_fd_pr__res_high_po"
+
+
+def test_floating_nodes_refuse_an_unknown_instance(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    with pytest.raises(WaveformError):
+        own_net("xdut.xch_c.vxp", subcircuits([path]))
+
+
+def test_main_needs_the_supply(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "sample40"]) == 2
+
+
+def test_main_fails_on_a_missing_waveform(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.35")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "sample40"]) == 1
+    assert post.main(["post", "nobench"]) == 2
