@@ -8,6 +8,7 @@ SAMPLE40_RUN := build/signoff/sampler.sim.sample40/spec/sample40/tt
 all: sim
 
 include rtl/rules.mk
+include flow/rules.mk
 
 # Python packages that the measurements, the model and the tests import
 setup: build/setup.stamp

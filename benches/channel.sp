@@ -41,7 +41,7 @@ xlwn woutn 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(woutp) v(woutn) v(winp) v(winn) i(vch1) i(vch2) v(vr) v(vg)
+save v(outp) v(outn) v(woutp) v(woutn) v(winp) v(winn) i(vch1) i(vch2) v(vr) v(vg) v(ib1)
 tran 0.05n 600n
 let vd = v(outp)-v(outn)
 let vc = (v(outp)+v(outn))/2
@@ -90,11 +90,13 @@ meas tran i1 avg i(vch1) from=70n to=320n
 meas tran i2 avg i(vch2) from=70n to=320n
 meas tran vrm avg v(vr) from=70n to=320n
 meas tran vgm avg v(vg) from=70n to=320n
+meas tran vib avg v(ib1) from=70n to=320n
 let channel_ua = 1e6*i1
 let channel2_ua = 1e6*i2
 echo "channel_current_ua = $&channel_ua"
 echo "channel_sine_current_ua = $&channel2_ua"
 echo "vr_v = $&vrm"
 echo "vg_v = $&vgm"
+echo "ib_pin_v = $&vib"
 .endc
 .end

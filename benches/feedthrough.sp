@@ -24,7 +24,7 @@ Xload outap outan outbp outbn 0 next_stage
 .save v(outap) v(outan) v(outbp) v(outbn) v(inp) v(inn) v(clk)
 
 .control
-tran 50p 850n 0 200p
+tran 50p 850n 0 1n
 let vouta = v(outap) - v(outan)
 let voutb = v(outbp) - v(outbn)
 let vin = v(inp) - v(inn)

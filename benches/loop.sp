@@ -5,7 +5,9 @@ loop: OTA and CMFB loop gains of the channel in hold and in reset
 * test signal, so the OTA and the CMFB sense see the injected node and the
 * network returns to nvp/nvn. In hold the chokes to outp-vhs/outn-vhs set the
 * operating point that the reset would leave, with the outputs vhs+-swing
-* above the virtual grounds, and vanish in AC.
+* above the virtual grounds, and vanish in AC. The OTA's input capacitance is
+* on the driven side, so the network side misses about 0.1 pF a side, which
+* raises the feedback factor a little and errs towards less margin.
 
 .param vgnom={0.185*vdd} vrnom=0.33 vincm=0.25
 .param vhs={2*vgnom-vrnom+vincm} swing=0
@@ -28,14 +30,14 @@ xsap ap phi2 nvp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={0.29*6} as={0.29
 xsan an phi2 nvn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={0.29*6} as={0.29*6} pd={2*6.29} ps={2*6.29}
 xc2p bp nvp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xc2n bn nvn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xsbp1 bp phi1 nvn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={0.29*6} as={0.29*6} pd={2*6.29} ps={2*6.29}
-xsbn1 bn phi1 nvp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={0.29*6} as={0.29*6} pd={2*6.29} ps={2*6.29}
+xsbp1 bp phi1 nvn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad={0.29*3} as={0.29*3} pd={2*3.29} ps={2*3.29}
+xsbn1 bn phi1 nvp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad={0.29*3} as={0.29*3} pd={2*3.29} ps={2*3.29}
 xsbp2 bp phi2 vxn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={0.29*6} as={0.29*6} pd={2*6.29} ps={2*6.29}
 xsbn2 bn phi2 vxp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={0.29*6} as={0.29*6} pd={2*6.29} ps={2*6.29}
 xc3p nvp outp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xc3n nvn outn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xsop outp phi1 nvp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad={0.29*16} as={0.29*16} pd={2*(16+0.29)} ps={2*(16+0.29)}
-xson outn phi1 nvn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad={0.29*16} as={0.29*16} pd={2*(16+0.29)} ps={2*(16+0.29)}
+xsop outp phi1 nvp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad={0.29*32} as={0.29*32} pd={2*32.29} ps={2*32.29}
+xson outn phi1 nvn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad={0.29*32} as={0.29*32} pd={2*32.29} ps={2*32.29}
 cw1 vxp vss 30f
 cw2 vxn vss 30f
 cw3 ap vss 20f
@@ -111,8 +113,6 @@ vgon goutn 0 {vgnom+vhs}
 
 .nodeset v(xhd.xota.tail)=0.8 v(xgm.tail)=0.8 v(rdop)={vgnom} v(rdon)={vgnom} v(rcop)={vgnom} v(rcon)={vgnom} v(hddp)={vgnom} v(hddn)={vgnom} v(hcdp)={vgnom} v(hcdn)={vgnom}
 
-
-
 .control
 set num_threads=1
 
@@ -120,7 +120,7 @@ set num_threads=1
 op
 let iua = i(vdd1)*1e6
 set r_iua = "$&iua"
-print v(xhd.xota.xa) v(xhd.xota.da) v(xrd.xota.xa) v(hdop) v(hdon) v(hddp) v(hddn) v(hdcmc) v(xhd.xota.vbpc) v(xhd.xota.vbnc) v(xhd.xota.sp) v(xhd.xota.up) v(xhd.xota.tail) v(xhd.xota.da) v(xhd.vbp)
+print v(hdop) v(hdon) v(hddp) v(hddn) v(hdcmc) v(xhd.xota.vbpc) v(xhd.xota.vbnc) v(xhd.xota.sp) v(xhd.xota.up) v(xhd.xota.tail) v(xhd.xota.da) v(xhd.vbp)
 print v(rdop) v(rdon) v(rdcmc) v(xrd.xota.sp) v(xrd.xota.tail)
 ac dec 20 1k 10g
 let thd = -(v(hdnvp)-v(hdnvn))/(v(hddp)-v(hddn))

@@ -23,7 +23,7 @@ Xload outap outan outbp outbn 0 next_stage
 + v(xdut.phi1e_a) v(xdut.phi2_a) v(xdut.phi1e_b) v(xdut.phi2_b)
 
 .control
-tran 50p 500n 0 200p
+tran 50p 500n 0 1n
 let vouta = v(outap) - v(outan)
 let voutb = v(outbp) - v(outbn)
 let phi1e_a = v(xdut.phi1e_a)

@@ -30,7 +30,7 @@ Xload outap outan outbp outbn 0 next_stage
 Cvalid valid 0 10f
 
 .control
-tran 20n 3.8u 0 500p
+tran 20n 3.8u 0 2n
 let isupply = -i(Vdd)
 set wr_singlescale
 set wr_vecnames

@@ -28,7 +28,7 @@ Cvalid valid 0 10f
 + v(xdut.vr) v(xdut.vg)
 
 .control
-tran 50p 2.5u 0 200p
+tran 50p 2.5u 0 1n
 let vouta = v(outap) - v(outan)
 let voutb = v(outbp) - v(outbn)
 let cma = (v(outap) + v(outan)) / 2

@@ -3,10 +3,11 @@
 .include cells/biaxial_sampler.spice
 .include benches/include/loads.spice
 
-* The step follows the clock's falling edge at 1017.55 ns. The channel that
+* The step comes 4.5 ns after the clock pin falls at 1017.55 ns, clear of
+* that edge's sampling instant (about 1 ns later at tt). The channel that
 * tracks next samples at 1042.55 ns and every 50 ns after it. The clock stops
 * after its fifth sample, at 1242.55 ns, so that hold runs to the end.
-.param fclk=40e6 ten=20n tstep=1018n tstop_clock=1245n
+.param fclk=40e6 ten=20n tstep=1022n tstop_clock=1245n
 
 * supply and pins
 Vdd vdd 0 {vdd}
@@ -31,7 +32,7 @@ Cvalid valid 0 10f
 + v(xdut.phi1e_a) v(xdut.phi2_a) v(xdut.phi1e_b) v(xdut.phi2_b)
 
 .control
-tran 50p 1400n 0 200p
+tran 50p 1400n 0 1n
 let vouta = v(outap) - v(outan)
 let voutb = v(outbp) - v(outbn)
 let vin = v(inp) - v(inn)

@@ -4,19 +4,21 @@
 .include benches/include/loads.spice
 
 * Three wake-ups in one record, so one digital simulation serves them all.
-* en rises at 20 ns with the supply steady. The supply then collapses at
-* 1.4 us and ramps back in 0.1 us from 1.6 us, and collapses again at 3.0 us
-* and ramps back in 10 us from 3.2 us. en follows the supply from 1.4 us on.
-.param fclk=40e6
-
+* en rises at 20 ns with the supply steady (40 MS/s). The supply collapses
+* at 1.0 us and ramps back in 0.1 us from 1.1 us (40 MS/s). It collapses
+* again at 2.2 us, speed falls and the clock drops to 20 MHz while it is
+* down, and it ramps back in 10 us from 2.3 us (20 MS/s). en follows the
+* supply from 1.0 us on.
 * supply and pins
-Vdd vdd 0 PWL(0 {vdd} 1.40u {vdd} 1.42u 0 1.6u 0 1.7u {vdd} 3.0u {vdd} 3.02u 0 3.2u 0 13.2u {vdd})
-Ven en_src 0 PWL(0 0 20n 0 20.1n {vdd} 1.40u {vdd} 1.42u 0 1.6u 0 1.7u {vdd} 3.0u {vdd} 3.02u 0 3.2u 0 13.2u {vdd})
+Vdd vdd 0 PWL(0 {vdd} 1.0u {vdd} 1.02u 0 1.1u 0 1.2u {vdd} 2.2u {vdd} 2.22u 0 2.3u 0 12.3u {vdd})
+Ven en_src 0 PWL(0 0 20n 0 20.1n {vdd} 1.0u {vdd} 1.02u 0 1.1u 0 1.2u {vdd} 2.2u {vdd} 2.22u 0 2.3u 0 12.3u {vdd})
 Ren en_src en 1k
-Vclk clk_raw 0 PULSE(0 1 5n 100p 100p {0.5/fclk-100p} {1/fclk})
-Bclk clk_src 0 V = v(clk_raw) * v(vdd)
+Vspeed speed_src 0 PWL(0 {vdd} 1.0u {vdd} 1.02u 0 1.1u 0 1.2u {vdd} 2.2u {vdd} 2.22u 0)
+Rspeed speed_src speed 1k
+Vclk40 clk40 0 PULSE(0 1 5n 100p 100p 12.4n 25n)
+Vclk20 clk20 0 PULSE(0 1 5n 100p 100p 24.9n 50n)
+Bclk clk_src 0 V = v(vdd) * (time < 2.25u ? v(clk40) : v(clk20))
 Rclk clk_src clk 50
-Rspeed speed vdd 1k
 
 * input, 0.3 V differential DC through 100 ohm per side
 Vinp src_p 0 0.40
@@ -32,7 +34,7 @@ Cvalid valid 0 10f
 + v(xdut.phi1e_a) v(xdut.phi2_a) v(xdut.phi1e_b) v(xdut.phi2_b)
 
 .control
-tran 50p 14.6u 0 200p
+tran 50p 12.8u 0 1n
 let vouta = v(outap) - v(outan)
 let voutb = v(outbp) - v(outbn)
 let phi1e_a = v(xdut.phi1e_a)

@@ -11,6 +11,9 @@ xiv2 runb run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * where neither device alone conducts at every corner.
 xibn ib run vbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xibp ib runb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The pin is pulled down behind the cut, since bias_gen leaves it open in
+* power-down and nothing else holds the net.
+xibd ib runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reference cuts and pull-downs
 xvr1 vr run vrl vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -22,7 +25,7 @@ xvg2 vgl runb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=
 xrp inp vxp vss sky130_fd_pr__res_high_po w=2 l=11.1
 xrn inn vxn vss sky130_fd_pr__res_high_po w=2 l=11.1
 
-* S1, about 50 Ohm
+* S1
 xs1p vxp s1 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad={0.29*24} as={0.29*24} pd={2*24.29} ps={2*24.29}
 xs1n vxn s1 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad={0.29*24} as={0.29*24} pd={2*24.29} ps={2*24.29}
 
@@ -37,16 +40,18 @@ xsan an phi2 vgn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={0.29*6} as={0.29
 * cross-coupled capacitors
 xc2p bp vgp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xc2n bn vgn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xsbp1 bp phi1 vgn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={0.29*6} as={0.29*6} pd={2*6.29} ps={2*6.29}
-xsbn1 bn phi1 vgp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={0.29*6} as={0.29*6} pd={2*6.29} ps={2*6.29}
+* The reset-phase C2 switches are narrow on purpose: their resistance puts a
+* zero in the virtual-ground load and buys about 3 degrees at ff_hot.
+xsbp1 bp phi1 vgn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad={0.29*3} as={0.29*3} pd={2*3.29} ps={2*3.29}
+xsbn1 bn phi1 vgp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad={0.29*3} as={0.29*3} pd={2*3.29} ps={2*3.29}
 xsbp2 bp phi2 vxn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={0.29*6} as={0.29*6} pd={2*6.29} ps={2*6.29}
 xsbn2 bn phi2 vxp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={0.29*6} as={0.29*6} pd={2*6.29} ps={2*6.29}
 
 * hold capacitors and reset switches
 xc3p vgp outp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xc3n vgn outn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xsop outp phi1 vgp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad={0.29*16} as={0.29*16} pd={2*16.29} ps={2*16.29}
-xson outn phi1 vgn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad={0.29*16} as={0.29*16} pd={2*16.29} ps={2*16.29}
+xsop outp phi1 vgp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad={0.29*32} as={0.29*32} pd={2*32.29} ps={2*32.29}
+xson outn phi1 vgn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad={0.29*32} as={0.29*32} pd={2*32.29} ps={2*32.29}
 
 * amplifier; vgp is the inverting input for outp
 xota vdd vss vgn vgp outp outn cmc vbp run runb sh_ota

@@ -210,20 +210,21 @@ def offset(waves, vdd):
     })
 
 
-def wake_case(waves, level, start, stop, enable):
+def wake_case(waves, level, start, stop, enable, channels):
     """Settling and valid figures of one wake-up between start and stop."""
     time = waves["time"]
     window = (time >= start) & (time <= stop)
     part = {name: values[window] for name, values in waves.items()}
-    a = channel(part, "a", level)
-    b = channel(part, "b", level)
-    finals = {}
-    for name, holds in (("a", a), ("b", b)):
-        if holds[2].size < 8:
-            raise WaveformError(f"channel {name} held {holds[2].size} samples, 8 needed")
-        finals[name] = holds[2][-3:].mean()
-    instants, values, owner = measure.interleave((a[0], a[2]), (b[0], b[2]))
-    final = np.where(owner == 0, finals["a"], finals["b"])
+    holds = {name: channel(part, name, level) for name in channels}
+    for name, (_, _, values) in holds.items():
+        if values.size < 8:
+            raise WaveformError(f"channel {name} held {values.size} samples, 8 needed")
+    instants = np.concatenate([holds[name][0] for name in channels])
+    values = np.concatenate([holds[name][2] for name in channels])
+    final = np.concatenate([np.full(holds[name][2].size, holds[name][2][-3:].mean())
+                            for name in channels])
+    order = np.argsort(instants, kind="stable")
+    instants, values, final = instants[order], values[order], final[order]
     settled = measure.first_settled(instants, values, final, SETTLE_TOLERANCE_PCT)
     valid = crossings(part["time"], vector(part, "valid"), level, "rise")
     if not valid.size:
@@ -241,27 +242,28 @@ def wake_case(waves, level, start, stop, enable):
 
 
 def wake(waves, vdd, cases):
-    """cases: (label, start, stop, reference) for each wake-up in the record.
+    """cases: (label, start, stop, reference, channels) for each wake-up.
 
     The reference is "en" (the enable pin's rise) or "vdd" (the supply
-    reaching 99% of its final value).
+    reaching 99% of its final value). Every sample of the listed channels
+    counts; the settled value of each channel is the mean of its last three.
     """
     level = vdd / 2
     time = waves["time"]
     figures = {}
-    for label, start, stop, reference in cases:
+    for label, start, stop, reference, channels in cases:
         window = (time >= start) & (time <= stop)
-        signal = {"en": "en", "vdd": "vdd"}[reference]
         threshold = level if reference == "en" else 0.99 * vdd
-        edges = crossings(time[window], vector(waves, signal)[window], threshold, "rise")
+        edges = crossings(time[window], vector(waves, reference)[window], threshold, "rise")
         if not edges.size:
-            raise WaveformError(f"{label}: {signal} does not rise")
-        case = wake_case(waves, level, start, stop, edges[0])
+            raise WaveformError(f"{label}: {reference} does not rise")
+        case = wake_case(waves, level, start, stop, edges[0], channels)
         for name, value in case.items():
             figures[f"{label}_{name}"] = value
-    figures["time_ns"] = figures["en_time_ns"]
-    figures["valid_error_pct"] = max(figures[f"{label}_valid_error_pct"] for label, *_ in cases)
-    figures["valid_margin_ns"] = min(figures[f"{label}_margin_ns"] for label, *_ in cases)
+    labels = [case[0] for case in cases]
+    figures["time_ns"] = figures[f"{labels[0]}_time_ns"]
+    figures["valid_error_pct"] = max(figures[f"{label}_valid_error_pct"] for label in labels)
+    figures["valid_margin_ns"] = min(figures[f"{label}_margin_ns"] for label in labels)
     report(figures)
 
 
@@ -325,9 +327,9 @@ def main(argv):
 # Bench timing, as the decks set it
 FEEDTHROUGH_FREQUENCY = 9e6
 WAKE_CASES = (
-    ("en", 0.0, 1.4e-6, "en"),
-    ("ramp_fast", 1.5e-6, 3.0e-6, "vdd"),
-    ("ramp_slow", 3.1e-6, 14.6e-6, "vdd"),
+    ("en", 0.0, 1.0e-6, "en", ("a", "b")),
+    ("ramp_fast", 1.05e-6, 2.2e-6, "vdd", ("a", "b")),
+    ("ramp_slow_20", 2.25e-6, 12.8e-6, "vdd", ("a",)),
 )
 POWERDOWN_CASES = (
     ("clock_running", 1.8e-6, 2.0e-6),

@@ -76,7 +76,7 @@ def test_wake_reports_the_later_settling_channel(capsys, late):
              "valid": np.where(time > 900e-9, VDD, 0.0),
              "vouta": a[0], "phi1e_a": a[1], "phi2_a": a[2],
              "voutb": b[0], "phi1e_b": b[1], "phi2_b": b[2]}
-    post.wake(waves, VDD, (("en", 0.0, 1.4e-6, "en"),))
+    post.wake(waves, VDD, (("en", 0.0, 1.4e-6, "en", ("a", "b")),))
     result = figures(capsys)
     last_unsettled = 11 * 50e-9 + 12e-9 + (25e-9 if late == "b" else 0.0)
     settled = last_unsettled + 25e-9

@@ -1,0 +1,4 @@
+# Final route against the router's own rules
+
+read_db $::env(FLOW_RESULTS)/6_final.odb
+drt::check_drc -output_file $::env(FLOW_DRC_REPORT)

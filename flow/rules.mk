@@ -1,0 +1,5 @@
+# Controller through the stock OpenROAD flow
+
+.PHONY: flow
+flow:
+	@flow/run.sh
