@@ -177,6 +177,7 @@ if early_en > 0
   let bias_ok_early_en_ns = early_en * 1e9
   echo "bias_ok_early_en_ns = $&bias_ok_early_en_ns"
 end
+rusage time
 .endc
 
 .end

@@ -43,6 +43,7 @@ let ib_at_ok_pct = 100 * ia_ok / ia_final
 echo "bias_ok_vdd_mv = $&bias_ok_vdd_mv"
 echo "bias_ok_edges = $&bias_ok_edges"
 echo "ib_at_ok_pct = $&ib_at_ok_pct"
+rusage time
 .endc
 
 .end

@@ -128,8 +128,8 @@ def sample20(waves, vdd):
         "power_mw": 1e3 * vdd * mean_between(time, vector(waves, "isupply"), start, stop),
         "hold_cm_a_mv": 1e3 * cm_a,
         "hold_cm_error_mv": 1e3 * abs(cm_a - vdd / 2),
-        "vr_a_mv": 1e3 * mean_between(time, vector(waves, "vr_a"), start, stop),
-        "vg_a_mv": 1e3 * mean_between(time, vector(waves, "vg_a"), start, stop),
+        "vr_mv": 1e3 * mean_between(time, vector(waves, "vr"), start, stop),
+        "vg_mv": 1e3 * mean_between(time, vector(waves, "vg"), start, stop),
     })
 
 
