@@ -37,7 +37,7 @@ Cs1_b s1_b 0 110f
 
 .save v(vdd) v(clk) v(run_a) i(Vdd_a)
 + v(phi1_a) v(phi1e_a) v(phi2_a) v(s1_a) v(phi1_b) v(phi1e_b) v(phi2_b) v(s1_b)
-+ v(xphase_a.track_n) v(xphase_a.request_n) v(xphase_a.phi2_n) v(xphase_a.phi1_n)
++ v(xphase_a.track_n) v(xphase_a.request_n) v(xphase_a.phi2_n) v(xphase_a.phi1_n) v(xphase_a.phi1_copy)
 
 .control
 tran 20p 1100n 0 50p
@@ -56,6 +56,7 @@ meas tran t_phi2_fall when v(phi2_a)=$&vh fall=1 td=$&t_phi2_rise
 meas tran t_phi1e_rise when v(phi1e_a)=$&vh rise=1 td=$&t_phi2_fall
 meas tran t_phi1_rise when v(phi1_a)=$&vh rise=1 td=$&t_phi2_fall
 meas tran t_phi1e_end when v(phi1e_a)=$&vh fall=1 td=$&t_phi1e_rise
+meas tran t_phi1_end when v(phi1_a)=$&vh fall=1 td=$&t_phi1e_end
 
 let nonoverlap_rise_ps = (t_phi1_rise - t_phi2_fall) * 1e12
 let nonoverlap_early_ps = (t_phi1e_rise - t_phi2_fall) * 1e12
@@ -63,6 +64,7 @@ let nonoverlap_fall_ps = (t_phi2_rise - t_phi1_fall) * 1e12
 let phi1e_lead_ps = (t_phi1_fall - t_phi1e_fall) * 1e12
 let sample_delay_ps = (t_phi1e_fall - t_clk_fall) * 1e12
 let track_ns = (t_phi1e_end - t_phi1e_rise) * 1e9
+let reset_ns = (t_phi1_end - t_phi1_rise) * 1e9
 
 * supply of channel A's phase generator over eight running periods
 let t_end = t_start + 8 * 25n
@@ -82,7 +84,7 @@ foreach node phi1_a phi1e_a phi2_a s1_a phi1_b phi1e_b phi2_b s1_b
   let idle_edges = idle_edges + mean(step) * length(step)
 end
 let idle_internal_edges = 0
-foreach node xphase_a.track_n xphase_a.request_n xphase_a.phi2_n xphase_a.phi1_n
+foreach node xphase_a.track_n xphase_a.request_n xphase_a.phi2_n xphase_a.phi1_n xphase_a.phi1_copy
   let level = v($node) gt vh
   let step = abs(level[1,$&last] - level[0,$&before]) * idle[1,$&last]
   let idle_internal_edges = idle_internal_edges + mean(step) * length(step)
@@ -94,6 +96,7 @@ echo "nonoverlap_fall_ps = $&nonoverlap_fall_ps"
 echo "phi1e_lead_ps = $&phi1e_lead_ps"
 echo "sample_delay_ps = $&sample_delay_ps"
 echo "track_ns = $&track_ns"
+echo "reset_ns = $&reset_ns"
 echo "idle_edges = $&idle_edges"
 echo "idle_internal_edges = $&idle_internal_edges"
 echo "current_ua = $&current_ua"

@@ -6,22 +6,32 @@
 Xselrun sel run vss vss vdd vdd selrun sky130_fd_sc_hd__and2_1
 
 * hold: phi2 falls as clk rises and rises once phi1 has fallen
-Xrequest clk sel run vss vss vdd vdd request_n sky130_fd_sc_hd__nand3_2
-Xhold phi1_n request_n vss vss vdd vdd phi2_n sky130_fd_sc_hd__nand2_4
-Xphi2 phi2_n vss vss vdd vdd phi2 sky130_fd_sc_hd__inv_8
-Xphi1_n phi1 vss vss vdd vdd phi1_n sky130_fd_sc_hd__inv_4
+Xrequest clk selrun vss vss vdd vdd request_n sky130_fd_sc_hd__nand2_4
+Xhold phi1_n request_n vss vss vdd vdd phi2_n sky130_fd_sc_hd__nand2_8
+Xphi2 phi2_n vss vss vdd vdd phi2 sky130_fd_sc_hd__inv_4
 
-* Sampling edge: clk falling to phi1e falling through two wide NANDs.
-* Both channels use this path unchanged, so their sampling instants match.
-* The track interlock is phi2_n, the input of the phi2 driver. Two wide
-* NANDs from phi2_n to phi1 and phi1e are slower than inv_8 on phi2, so
-* both rise after phi2 has fallen.
-Xtrack clk selrun phi2_n vss vss vdd vdd track_n sky130_fd_sc_hd__nand3_4
-Xearly track_n run vss vss vdd vdd phi1e sky130_fd_sc_hd__nand2_4
+* phi2 rises once a copy of the phi1 driver has fallen. The nand3_1 sees the
+* same input as the loaded driver and falls a little sooner, which keeps the
+* falling non-overlap near 0.45 ns at tt instead of waiting for the 110 fF
+* slope.
+Xreplica track_n track_n run vss vss vdd vdd phi1_copy sky130_fd_sc_hd__nand3_1
+Xphi1_n phi1_copy vss vss vdd vdd phi1_n sky130_fd_sc_hd__inv_2
 
-* phi1 rises no later than phi1e and falls about 0.2 ns after it. Its
-* driver is a nand3_4 with track_n on two inputs, whose three-high NMOS
-* stack pulls down slower than the nand2_4 of phi1e.
+* Sampling edge: clk falling to phi1e falling through track_n and the phi1e
+* drivers, the same cells in both channels. The track interlock is phi2_n,
+* the input of the phi2 driver, on the top of the NMOS stack because it
+* arrives last.
+Xtrack phi2_n clk selrun vss vss vdd vdd track_n sky130_fd_sc_hd__nand3_4
+
+* phi1e is driven by three cells in parallel, 20 um of PMOS against a weaker
+* NMOS path. The hvt PMOS sets the track start at ss and 1.25 V, and the
+* slower fall adds less to the sampling delay than the faster rise saves.
+Xearly track_n track_n run vss vss vdd vdd phi1e sky130_fd_sc_hd__nand3_4
+Xearly_2 track_n track_n run vss vss vdd vdd phi1e sky130_fd_sc_hd__nand3_4
+Xearly_3 track_n run vss vss vdd vdd phi1e sky130_fd_sc_hd__nand2_4
+
+* phi1 is a single nand3_4 like two of the phi1e cells, so at tt it rises
+* about 0.15 ns after phi1e and falls about 0.35 ns after it
 Xlate track_n track_n run vss vss vdd vdd phi1 sky130_fd_sc_hd__nand3_4
 
 * S1 closes in hold and whenever the channel is idle
@@ -31,7 +41,8 @@ Xs1 phi2_n run vss vss vdd vdd s1 sky130_fd_sc_hd__nand2_4
 Cw_selrun selrun vss 1f
 Cw_request request_n vss 1f
 Cw_phi2_n phi2_n vss 2f
+Cw_phi1_copy phi1_copy vss 1f
 Cw_phi1_n phi1_n vss 1f
-Cw_track track_n vss 2f
+Cw_track track_n vss 3f
 
 .ends phase_gen

@@ -261,7 +261,8 @@ def wake(waves, vdd, cases):
         for name, value in case.items():
             figures[f"{label}_{name}"] = value
     labels = [case[0] for case in cases]
-    figures["time_ns"] = figures[f"{labels[0]}_time_ns"]
+    if "en" in labels:
+        figures["time_ns"] = figures["en_time_ns"]
     figures["valid_error_pct"] = max(figures[f"{label}_valid_error_pct"] for label in labels)
     figures["valid_margin_ns"] = min(figures[f"{label}_margin_ns"] for label in labels)
     report(figures)
@@ -309,6 +310,7 @@ def main(argv):
         "feedthrough": lambda waves, vdd: feedthrough(waves, vdd, FEEDTHROUGH_FREQUENCY),
         "offset": offset,
         "wake": lambda waves, vdd: wake(waves, vdd, WAKE_CASES),
+        "wake_ramp": lambda waves, vdd: wake(waves, vdd, WAKE_RAMP_CASES),
     }
     if bench not in handlers and bench != "powerdown":
         print(f"unknown bench {bench!r}", file=sys.stderr)
@@ -328,8 +330,10 @@ def main(argv):
 FEEDTHROUGH_FREQUENCY = 9e6
 WAKE_CASES = (
     ("en", 0.0, 1.0e-6, "en", ("a", "b")),
-    ("ramp_fast", 1.05e-6, 2.2e-6, "vdd", ("a", "b")),
-    ("ramp_slow_20", 2.25e-6, 12.8e-6, "vdd", ("a",)),
+    ("ramp_slow", 1.05e-6, 11.3e-6, "vdd", ("a",)),
+)
+WAKE_RAMP_CASES = (
+    ("ramp_fast", 0.0, 1.3e-6, "vdd", ("a", "b")),
 )
 POWERDOWN_CASES = (
     ("clock_running", 1.8e-6, 2.0e-6),

@@ -126,3 +126,23 @@ def test_main_fails_on_a_missing_waveform(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "sample40"]) == 1
     assert post.main(["post", "nobench"]) == 2
+
+
+@pytest.mark.parametrize("worse_first", [True, False])
+def test_wake_takes_the_worst_valid_error_over_cases(capsys, worse_first):
+    time = np.linspace(0, 2.8e-6, 280001)
+    held = {"good": [0.3] * 28, "bad": [0.3] * 14 + [0.2991] + [0.3] * 13}
+    first, second = ("bad", "good") if worse_first else ("good", "bad")
+    a = sampled(time, held[first] + held[second], 0.0)
+    b = sampled(time, [0.3] * 56, 25e-9)
+    valid = np.where((np.mod(time, 1.4e-6) > 690e-9), VDD, 0.0)
+    enable = np.where(np.mod(time, 1.4e-6) > 20e-9, VDD, 0.0)
+    waves = {"time": time, "en": enable, "valid": valid,
+             "vouta": a[0], "phi1e_a": a[1], "phi2_a": a[2],
+             "voutb": b[0], "phi1e_b": b[1], "phi2_b": b[2]}
+    cases = (("first", 0.0, 1.39e-6, "en", ("a", "b")),
+             ("second", 1.4e-6, 2.79e-6, "en", ("a", "b")))
+    post.wake(waves, VDD, cases)
+    result = figures(capsys)
+    assert result["valid_error_pct"] == pytest.approx(0.3, abs=1e-6)
+    assert "time_ns" not in result
