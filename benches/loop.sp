@@ -9,9 +9,8 @@ loop: OTA and CMFB loop gains of the channel in hold and in reset
 * on the driven side, so the network side misses about 0.1 pF a side, which
 * raises the feedback factor a little and errs towards less margin.
 
-* kinj is the CM-injection capacitor over C3
-.param vgnom={0.22*vdd} vrnom=0.33 vincm=0.25 kinj=0.121
-.param vhs={2*vgnom-vrnom+vincm-kinj*vdd} swing=0
+.param vgnom={0.185*vdd} vrnom=0.33 vincm=0.25
+.param vhs={2*vgnom-vrnom+vincm} swing=0
 
 .subckt probe vdd vss vr vg ib phi1 phi1e phi2 s1 injp injn outp outn cmc nvp nvn dp dn vhsp vhsn
 * inputs at their CM through the source and R
@@ -39,8 +38,6 @@ xc3p nvp outp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xc3n nvn outn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xsop outp phi1 nvp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad={0.29*32} as={0.29*32} pd={2*32.29} ps={2*32.29}
 xson outn phi1 nvn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad={0.29*32} as={0.29*32} pd={2*32.29} ps={2*32.29}
-xcjp nvp phi2 sky130_fd_pr__cap_mim_m3_1 w=5.42 l=5.42
-xcjn nvn phi2 sky130_fd_pr__cap_mim_m3_1 w=5.42 l=5.42
 cw1 vxp vss 30f
 cw2 vxn vss 30f
 cw3 ap vss 20f

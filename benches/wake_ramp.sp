@@ -21,7 +21,7 @@ Xdut vdd 0 inp inn clk en speed outap outan outbp outbn valid biaxial_sampler
 Xload outap outan outbp outbn 0 next_stage
 Cvalid valid 0 10f
 
-.save v(outap) v(outan) v(outbp) v(outbn) v(valid) v(en) v(vdd)
+.save v(outap) v(outan) v(outbp) v(outbn) v(valid) v(en) v(vdd) v(clk)
 + v(xdut.phi1e_a) v(xdut.phi2_a) v(xdut.phi1e_b) v(xdut.phi2_b)
 
 .control
@@ -35,10 +35,11 @@ let phi2_b = v(xdut.phi2_b)
 let valid = v(valid)
 let en = v(en)
 let vdd = v(vdd)
+let clk = v(clk)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata wake_ramp.dat vouta voutb phi1e_a phi2_a phi1e_b phi2_b valid en vdd
+wrdata wake_ramp.dat vouta voutb phi1e_a phi2_a phi1e_b phi2_b valid en vdd clk
 rusage time
 .endc
 .end

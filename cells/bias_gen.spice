@@ -109,7 +109,7 @@ xmb2p bias_ok ok2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 
 
 * vg ladder
 xrl2 vdda vg vss sky130_fd_pr__res_high_po w=1 l=147.7
-xrl1 vg vss vss sky130_fd_pr__res_high_po w=1 l=41.7
+xrl1 vg vss vss sky130_fd_pr__res_high_po w=1 l=33.6
 xmvgpd vg en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

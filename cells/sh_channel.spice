@@ -53,13 +53,6 @@ xc3n vgn outn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xsop outp phi1 vgp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad={0.29*32} as={0.29*32} pd={2*32.29} ps={2*32.29}
 xson outn phi1 vgn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad={0.29*32} as={0.29*32} pd={2*32.29} ps={2*32.29}
 
-* CM injection
-* Vg sits at 0.22 vdd to give the output sinks headroom in reset, which
-* would lift the hold CM by three times the rise. phi2 rises by vdd at the
-* start of hold, and these take C/C3 of that (0.12 vdd) back out of it.
-xcjp vgp phi2 sky130_fd_pr__cap_mim_m3_1 w=5.42 l=5.42
-xcjn vgn phi2 sky130_fd_pr__cap_mim_m3_1 w=5.42 l=5.42
-
 * amplifier; vgp is the inverting input for outp
 xota vdd vss vgn vgp outp outn cmc vbp run runb sh_ota
 xcm vdd vss vgp vgn vgl cmc cms vbp phi1 phi2 run runb sh_cmfb

@@ -24,14 +24,13 @@ xr8 rnr phi2 cms vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 p
 * error amplifier, 20 uA tail
 * The reference side drains into a flipped voltage follower (xm1, xmc), which
 * holds xc near 0.2 V so that the pair stays in saturation with its gates at
-* 0.3 V. xm2 takes about 9 uA out of xc and leaves xm1 3 to 4 uA, so a
+* 0.25 V. xm2 takes a fixed 10 uA out of xc and leaves xm1 about 5 uA, so a
 * change in the reference side's current moves cmc about three times as much
-* as a plain diode would. That gain of about 2 is what the CM phase margin
-* allows, and it leaves the virtual grounds 20 to 30 mV off Vg.
+* as a plain diode would.
 xt ct vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad={0.29*32} as={0.29*32} pd={2*32.29} ps={2*32.29}
 xs vss cms ct vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad={0.29*8} as={0.29*8} pd={2*8.29} ps={2*8.29}
 xr xc vgref ct vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad={0.29*8} as={0.29*8} pd={2*8.29} ps={2*8.29}
-xm1 xc cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.5 ad=0.32 as=0.32 pd=2.78 ps=2.78
+xm1 xc cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc cmc vbx xc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb cmc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad={0.29*8} as={0.29*8} pd={2*8.29} ps={2*8.29}
 xm2 xc nf vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

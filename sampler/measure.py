@@ -57,6 +57,19 @@ def interleave(first, second):
     return instants[order], values[order], channel[order]
 
 
+def after_edge(instants, clock_falls, moment):
+    """Mask of the samples taken on a clock falling edge later than moment.
+
+    Each sample belongs to the last clock falling edge before its instant.
+    valid rises a little after the edge that also ends a track, so a sample
+    of that same edge comes after valid in time but not in the sequence.
+    """
+    index = np.searchsorted(clock_falls, instants) - 1
+    if np.any(index < 0):
+        raise WaveformError("a sample comes before the first clock edge")
+    return clock_falls[index] > moment
+
+
 def spectrum_figures(record, signal_bin):
     """SNDR and SFDR in dB of a coherent record, rectangular window.
 

@@ -40,6 +40,11 @@ def channel(waves, name, level):
         vector(waves, f"phi1e_{name}"), vector(waves, f"phi2_{name}"), level)
 
 
+def after_valid(waves, instants, level, valid):
+    clock_falls = crossings(waves["time"], vector(waves, "clk"), level, "fall")
+    return measure.after_edge(instants, clock_falls, valid)
+
+
 def hold_common_mode(waves, name, ends):
     return at(waves["time"], vector(waves, f"cm{name}"), ends - measure.HOLD_MARGIN).mean()
 
@@ -72,7 +77,7 @@ def sample40(waves, vdd):
     a = channel(waves, "a", level)
     b = channel(waves, "b", level)
     instants, values, owner = measure.interleave((a[0], a[2]), (b[0], b[2]))
-    keep = instants > valid
+    keep = after_valid(waves, instants, level, valid)
     if keep.sum() < 64:
         raise WaveformError(f"{keep.sum()} samples after valid, 64 needed")
     record = values[keep][:64]
@@ -110,7 +115,7 @@ def sample20(waves, vdd):
     period = clock_period(waves, level)
     valid = first_rise(waves, "valid", level)
     instants, ends, values = channel(waves, "a", level)
-    keep = instants > valid
+    keep = after_valid(waves, instants, level, valid)
     if keep.sum() < 32:
         raise WaveformError(f"{keep.sum()} samples after valid, 32 needed")
     record = values[keep][:32]
@@ -229,7 +234,7 @@ def wake_case(waves, level, start, stop, enable, channels):
     valid = crossings(part["time"], vector(part, "valid"), level, "rise")
     if not valid.size:
         raise WaveformError(f"valid never rises between {start:.3g} and {stop:.3g} s")
-    first_valid = np.nonzero(instants > valid[0])[0]
+    first_valid = np.nonzero(after_valid(part, instants, level, valid[0]))[0]
     if not first_valid.size:
         raise WaveformError("no sample after valid")
     index = first_valid[0]

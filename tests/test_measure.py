@@ -141,3 +141,12 @@ def test_load_refuses_garbled_files(tmp_path, text):
 def test_load_refuses_a_missing_file(tmp_path):
     with pytest.raises(WaveformError):
         load(tmp_path / "missing.dat")
+
+
+def test_a_sample_of_the_edge_that_raised_valid_does_not_count():
+    clock_falls = np.array([0.0, 25.0, 50.0, 75.0])
+    instants = np.array([1.0, 26.0, 51.0, 76.0])
+    mask = measure.after_edge(instants, clock_falls, 25.5)
+    assert list(mask) == [False, False, True, True]
+    with pytest.raises(WaveformError):
+        measure.after_edge(np.array([-1.0]), clock_falls, 0.0)

@@ -44,6 +44,11 @@ def test_feedthrough_needs_time_after_the_clock_stops():
         post.feedthrough(waves, VDD, 9e6)
 
 
+def sample_clock(time):
+    """Clock whose falling edges come 0.5 ns before each sample of sampled()."""
+    return np.where(np.mod(time + 1e-9, 25e-9) < 12.5e-9, VDD, 0.0)
+
+
 def sampled(time, held_by_sample, delay):
     """vdiff, phi1e and phi2 of one channel sampling every 50 ns."""
     position = np.mod(time - delay, 50e-9)
@@ -73,7 +78,7 @@ def test_wake_reports_the_later_settling_channel(capsys, late):
     a = sampled(time, slow if late == "a" else fast, 0.0)
     b = sampled(time, fast if late == "a" else slow, 25e-9)
     waves = {"time": time, "en": np.where(time > 20e-9, VDD, 0.0),
-             "valid": np.where(time > 900e-9, VDD, 0.0),
+             "valid": np.where(time > 900e-9, VDD, 0.0), "clk": sample_clock(time),
              "vouta": a[0], "phi1e_a": a[1], "phi2_a": a[2],
              "voutb": b[0], "phi1e_b": b[1], "phi2_b": b[2]}
     post.wake(waves, VDD, (("en", 0.0, 1.4e-6, "en", ("a", "b")),))
@@ -137,7 +142,7 @@ def test_wake_takes_the_worst_valid_error_over_cases(capsys, worse_first):
     b = sampled(time, [0.3] * 56, 25e-9)
     valid = np.where((np.mod(time, 1.4e-6) > 690e-9), VDD, 0.0)
     enable = np.where(np.mod(time, 1.4e-6) > 20e-9, VDD, 0.0)
-    waves = {"time": time, "en": enable, "valid": valid,
+    waves = {"time": time, "en": enable, "valid": valid, "clk": sample_clock(time),
              "vouta": a[0], "phi1e_a": a[1], "phi2_a": a[2],
              "voutb": b[0], "phi1e_b": b[1], "phi2_b": b[2]}
     cases = (("first", 0.0, 1.39e-6, "en", ("a", "b")),
