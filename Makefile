@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SAMPLE40_RUN := build/signoff/sampler.sim.sample40/spec/sample40/tt
 
-.PHONY: all sim test pytest signoff setup clean
+.PHONY: all sim test pytest signoff setup datasheet clean
 all: sim
 
 include rtl/rules.mk
@@ -32,6 +32,10 @@ signoff: setup build/rtl/controller.vvp
 	done
 
 test: pytest signoff
+
+# Datasheet tables from the last sign-off run
+datasheet: setup
+	$(PYTHON) -m sampler.datasheet build/signoff/sampler doc/datasheet.md
 
 clean:
 	rm -rf build

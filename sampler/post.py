@@ -70,25 +70,38 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
-def sample40(waves, vdd):
-    level = vdd / 2
+def coherent_record(waves, level, instants, values, count):
+    """The first count samples taken on clock edges after valid rose.
+
+    Returns their positions in instants, the record, and the window of count
+    whole clock periods that it spans.
+    """
     period = clock_period(waves, level)
     valid = first_rise(waves, "valid", level)
+    index = np.nonzero(after_valid(waves, instants, level, valid))[0]
+    if index.size < count:
+        raise WaveformError(f"{index.size} samples after valid, {count} needed")
+    index = index[:count]
+    start = instants[index[0]] - period / 2
+    return index, values[index], start, start + count * period
+
+
+def sample40(waves, vdd):
+    level = vdd / 2
     a = channel(waves, "a", level)
     b = channel(waves, "b", level)
     instants, values, owner = measure.interleave((a[0], a[2]), (b[0], b[2]))
-    keep = after_valid(waves, instants, level, valid)
-    if keep.sum() < 64:
-        raise WaveformError(f"{keep.sum()} samples after valid, 64 needed")
-    record = values[keep][:64]
-    start = instants[keep][0] - period / 2
-    stop = start + 64 * period
+    index, record, start, stop = coherent_record(waves, level, instants, values, 64)
     sndr, sfdr = measure.spectrum_figures(record, 15)
     time = waves["time"]
+
+    # Each sample's track pulse rises about half a period before it.
+    period = (stop - start) / 64
+    first, last = instants[index[0]] - 0.75 * period, instants[index[-1]] + 0.25 * period
     extra = {}
     for name in ("a", "b"):
         pulses = crossings(time, vector(waves, f"phi1_{name}"), level, "rise")
-        extra[name] = int(((pulses > start) & (pulses < stop)).sum()) - 32
+        extra[name] = int(((pulses > first) & (pulses < last)).sum()) - 32
     in_record = lambda channel_holds: channel_holds[1][(channel_holds[0] > start) & (channel_holds[1] < stop)]
     cm_a = hold_common_mode(waves, "a", in_record(a))
     cm_b = hold_common_mode(waves, "b", in_record(b))
@@ -96,8 +109,8 @@ def sample40(waves, vdd):
         "sndr_db": sndr,
         "sfdr_db": sfdr,
         "power_mw": 1e3 * vdd * mean_between(time, vector(waves, "isupply"), start, stop),
-        "valid_ns": 1e9 * valid,
-        "first_valid_is_a": float(owner[keep][0] == 0),
+        "valid_ns": 1e9 * first_rise(waves, "valid", level),
+        "first_valid_is_a": float(owner[index[0]] == 0),
         "extra_phi1_a": extra["a"],
         "extra_phi1_b": extra["b"],
         "skew_ps": 1e12 * (sampling_delay(waves, "a", level, start, stop)
@@ -112,20 +125,13 @@ def sample40(waves, vdd):
 
 def sample20(waves, vdd):
     level = vdd / 2
-    period = clock_period(waves, level)
-    valid = first_rise(waves, "valid", level)
     instants, ends, values = channel(waves, "a", level)
-    keep = after_valid(waves, instants, level, valid)
-    if keep.sum() < 32:
-        raise WaveformError(f"{keep.sum()} samples after valid, 32 needed")
-    record = values[keep][:32]
-    start = instants[keep][0] - period / 2
-    stop = start + 32 * period
+    index, record, start, stop = coherent_record(waves, level, instants, values, 32)
     sndr, sfdr = measure.spectrum_figures(record, 15)
     time = waves["time"]
     edges = sum(measure.count_edges(time, vector(waves, f"{name}_b"), level)
                 for name in ("phi1", "phi1e", "phi2", "s1"))
-    cm_a = hold_common_mode(waves, "a", ends[keep][:32])
+    cm_a = hold_common_mode(waves, "a", ends[index])
     report({
         "sndr_db": sndr,
         "sfdr_db": sfdr,
@@ -341,8 +347,8 @@ WAKE_RAMP_CASES = (
     ("ramp_fast", 0.0, 1.3e-6, "vdd", ("a", "b")),
 )
 POWERDOWN_CASES = (
-    ("clock_running", 1.8e-6, 2.0e-6),
-    ("clock_stopped", 3.6e-6, 3.8e-6),
+    ("clock_running", 1.2e-6, 1.4e-6),
+    ("clock_stopped", 2.6e-6, 2.8e-6),
 )
 
 if __name__ == "__main__":

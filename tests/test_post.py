@@ -151,3 +151,29 @@ def test_wake_takes_the_worst_valid_error_over_cases(capsys, worse_first):
     result = figures(capsys)
     assert result["valid_error_pct"] == pytest.approx(0.3, abs=1e-6)
     assert "time_ns" not in result
+
+
+def interleaved_tone(time, valid_at, mismatch):
+    """Both channels sampling a coherent 15/64 tone with an offset mismatch."""
+    count = 90
+    tone = 0.4 * np.sin(2 * np.pi * 15 / 64 * np.arange(2 * count) + 0.3)
+    a = sampled(time, tone[0::2] + mismatch, 0.0)
+    b = sampled(time, tone[1::2] - mismatch, 25e-9)
+    flat = np.ones_like(time)
+    return {"time": time, "clk": sample_clock(time), "valid": np.where(time > valid_at, VDD, 0.0),
+            "vouta": a[0], "phi1e_a": a[1], "phi2_a": a[2], "phi1_a": a[1],
+            "voutb": b[0], "phi1e_b": b[1], "phi2_b": b[2], "phi1_b": b[1],
+            "isupply": 1e-3 * flat, "cma": 0.6 * flat, "cmb": 0.61 * flat,
+            "vr": 0.33 * flat, "vg": 0.25 * flat}
+
+
+@pytest.mark.parametrize("valid_at, first_is_a", [(290e-9, 1.0), (320e-9, 0.0)])
+def test_sample40_figures_of_a_known_record(capsys, valid_at, first_is_a):
+    time = np.linspace(0, 4.5e-6, 450001)
+    post.sample40(interleaved_tone(time, valid_at, 0.002), VDD)
+    result = figures(capsys)
+    assert result["sndr_db"] == pytest.approx(10 * np.log10(0.4**2 / 2 / 0.002**2), abs=0.05)
+    assert result["first_valid_is_a"] == first_is_a
+    assert result["power_mw"] == pytest.approx(1.35, rel=1e-6)
+    assert result["hold_cm_error_mv"] == pytest.approx(1e3 * (VDD / 2 - 0.6), abs=1e-6)
+    assert result["extra_phi1_a"] == 0 and result["extra_phi1_b"] == 0

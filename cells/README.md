@@ -2,7 +2,56 @@
 
 One block a file, hand-written SPICE on the SKY130 kit. Every MOSFET carries its junction areas, and each cell has small capacitors for its estimated wiring. The leaf cells that sign-off lists are sh_ota, sh_cmfb, sh_channel, bias_gen and phase_gen. biaxial_sampler.spice (the top level) and controller.spice (the controller's d_cosim wrapper) are included by the decks.
 
-CHANNEL_SECTION
+## sh_channel, sh_ota and sh_cmfb
+
+Each channel (sh_channel) is the cross-coupled, offset-compensated reset-opamp sample-and-hold of the 1.2 V time-interleaved pipelined ADC paper (Sin, U and Martins, section 3.1), built around one sh_ota and one sh_cmfb. Per half, the input reaches vx through a 2 kOhm res_high_po resistor (2 um wide). In track and reset (phi1) C1 samples vx against Vr, the OTA output is shorted to its own virtual ground, and C2 sits between the two virtual grounds and stores the OTA offset. The Vr switch opens first, on phi1e, and sets the sampling instant. In hold (phi2) S1 grounds vx, C1 joins the virtual ground and its charge moves to C3, while C2 now hangs from the other half's vx and cancels the residue that S1 and R leave there. C1 = C2 = C3 = 0.5 pF of cap_mim_m3_1 per half, and every switch is an nfet_01v8_lvt whose channel stays below 0.45 V while it conducts.
+
+The held value is the output difference at the end of hold minus the one at the reset level, and equals the input difference at the sampling instant, less a gain error of about 3/A_hold. The hold CM is 3 Vg - Vr + Vin,cm, so Vg = 0.185 VDD and Vr = 0.33 V put it near mid-supply. We kept Vg at 0.25 V (no CM-injection capacitor).
+
+| Pin | Function |
+|---|---|
+| vdd, vss | supply |
+| inp, inn | shared differential input, through R to vx |
+| outp, outn | held outputs, each loaded by 0.5 pF of MIM |
+| vr, vg | shared references, cut by series switches and grounded on the channel side when idle |
+| ib | bias input; bias_gen sinks 20 uA out of it into a PMOS diode |
+| phi1, phi1e, phi2, s1 | track and reset, early track (sampling edge), hold, S1 gate |
+| run | high runs the channel |
+
+With run low the channel is idle. Its phi1 switches and S1 are closed, its own copies of vr and vg are cut and pulled to vss, ib is cut by a transmission gate, and the OTA and CMFB pull every gate and internal node to a rail. The input then sees R plus S1 to ground on each side.
+
+### OTA and CMFB
+
+sh_ota is a symmetrical current-mirror OTA with a pfet_01v8_lvt input pair (80/0.35 each, 90 uA tail). Each mirror input is a flipped voltage follower, which keeps the pair drains near 0.2 V so that the pair stays in saturation with its gates at 0.25 V. The outputs are sunk by twice one input current through a cascoded NMOS sink and sourced by three times the other through a cascoded NMOS turn-around and cascoded PMOS mirror. A third of each sink (50 uA) is set by cmc, which is the CMFB's control. Each output also carries 400 fF of MIM for reset-phase margin at ff_hot.
+
+sh_cmfb senses the virtual-ground CM through two 50 fF MIM capacitors. Two more 50 fF capacitors are emptied against Vg in reset and laid across the sense capacitors in hold, which walks the sense charge to zero without a DC path on the virtual grounds. The error amplifier is a PMOS pair (sense against Vg) whose reference side drains into a flipped voltage follower that makes cmc.
+
+### Results
+
+All figures are schematic, from `signoff sim signoff/sampler.toml BENCH --corner C`, with bias_gen as the bias.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| loop: dm_phase_margin_deg (row min 60) | 71.2 | 75.0 | 76.4 | 62.7 |
+| loop: cm_phase_margin_deg (row min 45) | 54.6 | 50.1 | 66.7 | 64.5 |
+| loop: hold_gain_db (budget 60) | 45.5 | 45.2 | 43.8 | 42.3 |
+| loop: reset_gain_db (budget 40) | 35.6 | 35.3 | 28.1 | 34.9 |
+| loop: gm_ms (budget 2.5 at ss_hot) | 2.69 | 2.29 | 2.45 | 3.04 |
+| loop: ota_current_ua, OTA, CMFB and bias | 696 | 528 | 656 | 995 |
+| channel: settling_error_pct (0.1) | -0.005 | 0.054 | 0.076 | -0.021 |
+| channel: held_final_mv, 400 mV step | 393.6 | 392.7 | 392.7 | 388.8 |
+| channel: hold_cm_v (VDD/2) | 0.609 | 0.522 | 0.541 | 0.767 |
+| channel: reset_cm_v (Vg) | 0.212 | 0.179 | 0.194 | 0.292 |
+| channel: channel_current_ua | 696 | 528 | 656 | 992 |
+| channel: ib_pin_v | 0.70 | 0.47 | 0.54 | 0.93 |
+
+The loop bench breaks the loop at the virtual grounds with 1 GH chokes and 1 F injection capacitors, with every switch tied to its phase, and the hold operating point set by chokes to the outputs. The channel bench runs one channel at 40 MS/s with 100 ps phase edges, a full-scale step and a 9 MHz sine, and takes the settled value by stopping the clock in the hold four samples after the step.
+
+### Open items
+
+- The DC gain is 42 to 46 dB in hold (worst of the hold CM and +-0.2 V) against 60 dB, and 28 to 36 dB at the reset level against 40 dB. Both are limited by the output resistance that fits in 1.25 V at 150 uA a branch. Settling against the settled value of the same channel is unaffected, and the held offset scales as 3 Vos / A_reset.
+- The hold CM is 66 to 103 mV below mid-supply at tt and the slow corners and 42 mV above it at ff_hot. The CMFB's gain is low, so the virtual grounds sit 23 to 50 mV off Vg, and the hold CM moves three times as much.
+- An idle channel draws about 1.3 uA at ff_hot, mostly through the lvt PMOS output cascodes.
 
 ## bias_gen
 
@@ -68,22 +117,41 @@ The supply current includes the buffer's share of the switched Vr load. At tt it
 
 ## phase_gen
 
-Each channel's phase_gen (cells/phase_gen.spice, kit sky130_fd_sc_hd cells only) gates the buffered clock with its sel and run. The falling edge of clk reaches phi1e through a nand3_4 and a nand2_4, and that edge is the sampling instant. Both channels use the same path, so their sampling instants match. phi1 rises no later than phi1e and falls about 0.2 ns after it, because its nand3_4 driver pulls down through a taller stack. phi2 is interlocked both ways: phi1 and phi1e wait for the input of the phi2 driver, and phi2 waits for phi1 itself to fall. s1 is phi2 or not run. With run low, sel and run block clk at the first gates, so phi1, phi1e and s1 stay high and phi2 stays low with no edge anywhere downstream.
+Each channel has its own phase_gen (kit sky130_fd_sc_hd cells only), which gates the buffered clock with the channel's sel and run. The track starts soon after the rising clock edge, so phi1e and phi1 stay high for more than 12.1 ns at every corner at 40 MHz. The interlock runs through phi2_n.
 
-benches/phases.sp drives two phase generators from the controller wrapper, with the clock through 50 Ω and a clkbuf_4, and 110 fF on every output (100 fF of switch gates and 10 fF of wire). en rises at 20 ns and falls at 820 ns while the clock keeps running. The figures are taken on channel A more than 300 ns after run rises.
+### Operation
 
-| Figure (phases bench) | tt | ss_cold | ss_hot | ff_hot |
+| Net | Cell | Role |
+|---|---|---|
+| selrun | and2_1 (sel, run) | channel enable, settled while clk is low |
+| request_n | nand2_4 (clk, selrun) | starts the hold-to-track change |
+| phi2_n | nand2_8 (phi1_n, request_n) | input of the phi2 driver and the track interlock |
+| phi2 | inv_4 | hold |
+| track_n | nand3_4 (phi2_n, clk, selrun) | sampling gate, phi2_n on top of the stack |
+| phi1e | 2 x nand3_4 (track_n, track_n, run) and nand2_4 (track_n, run) in parallel | early track, its falling edge is the sampling instant |
+| phi1 | nand3_4 (track_n, track_n, run) | track and OTA reset |
+| phi1_copy, phi1_n | nand3_1 copy of the phi1 driver, inv_2 | lets phi2 rise once phi1 falls |
+| s1 | nand2_4 (phi2_n, run) | phi2 or not run |
+
+The track time is the half period minus the difference between the delay from clk rising to phi1e rising and the sampling delay. The rise went through four gates and ended in a nand2_4 pulling 110 fF up through hvt PMOS, which is what made the track short at ss and 1.25 V. The phi1e driver now has 20 um of PMOS against a weaker NMOS path, so its rise is fast while its fall, the sampling edge, is slowed by only about 0.1 ns at tt. The interlock net phi2_n carries less load (inv_4 for phi2, nand2_4 for request_n) and drives the top of the track_n stack. phi2 rises from a nand3_1 copy of the phi1 driver, which falls with the driver's input, instead of from the slow 110 fF phi1 net.
+
+With run low, selrun, request_n and track_n stay high whatever clk does, so phi1 = phi1e = s1 = 1 and phi2 = 0 with no edge anywhere.
+
+### Results
+
+Bench phases, `signoff sim signoff/sampler.toml phases --corner C`:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| nonoverlap_rise_ps (phi2 falling to phi1 rising) | 369 | 842 | 611 | 231 |
-| nonoverlap_early_ps (phi2 falling to phi1e rising) | 577 | 1386 | 947 | 357 |
-| nonoverlap_fall_ps (phi1 falling to phi2 rising) | 818 | 1789 | 1370 | 456 |
-| phi1e_lead_ps | 189 | 309 | 326 | 136 |
-| sample_delay_ps (clk falling to phi1e falling) | 562 | 1089 | 931 | 373 |
-| track_ns (phi1e high) | 11.89 | 10.92 | 11.51 | 12.13 |
+| nonoverlap_rise_ps | 498.9 | 1066.3 | 838.6 | 312.2 |
+| nonoverlap_early_ps | 341.0 | 690.7 | 583.0 | 209.5 |
+| nonoverlap_fall_ps | 461.5 | 1405.0 | 742.8 | 253.5 |
+| phi1e_lead_ps | 341.6 | 545.0 | 552.8 | 242.5 |
+| sample_delay_ps | 663.2 | 1433.4 | 1088.6 | 428.3 |
+| track_ns | 12.306 | 12.165 | 12.172 | 12.385 |
+| reset_ns | 12.490 | 12.334 | 12.469 | 12.525 |
 | idle_edges | 0 | 0 | 0 | 0 |
-| idle_internal_edges (track_n, request_n, phi2_n, phi1_n of channel A) | 0 | 0 | 0 | 0 |
-| current_ua (one phase_gen, 40 MS/s) | 15.7 | 14.3 | 14.4 | 17.1 |
+| idle_internal_edges | 0 | 0 | 0 | 0 |
+| current_ua | 17.39 | 15.80 | 16.02 | 19.03 |
 
-At tt the rising non-overlap and the lead are close to the 0.4 ns and 0.2 ns that the design aims at, but the falling non-overlap is about twice 0.4 ns, because phi2 waits for the loaded phi1 node itself. Every delay roughly doubles from tt to ss_cold. What the channel sees is the phi1e high time (track_ns), 10.9 ns at ss_cold against the 12.5 ns half period. phi1 rises 0.2 ns (tt) to 0.55 ns (ss_cold) before phi1e, since its nand3_4 pulls up through two parallel PMOS.
-
-When run rises, s1 falls with run and rises again with phi2, so S1 opens for about one non-overlap while the channel leaves idle. This follows from the gates and has not been measured. The channel's first samples after run come long before valid.
+reset_ns is new in the bench (phi1 high), and phi1_copy joins the idle internal-edge count.
