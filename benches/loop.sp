@@ -202,5 +202,6 @@ echo "dm_crossover_hold_mhz = $r_fuhd"
 echo "dm_crossover_reset_mhz = $r_furd"
 echo "cm_crossover_hold_mhz = $r_fuhc"
 echo "cm_crossover_reset_mhz = $r_furc"
+rusage time
 .endc
 .end

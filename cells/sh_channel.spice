@@ -7,7 +7,7 @@ xiv1 runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xiv2 runb run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias cut
-* A transmission gate, because vbp sits between 0.55 and 0.85 V over corners,
+* A transmission gate, because vbp sits between 0.5 and 0.95 V over corners,
 * where neither device alone conducts at every corner.
 xibn ib run vbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xibp ib runb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -21,10 +21,10 @@ xr6 rpr phi2 cms vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 p
 xr7 rnl phi2 vgn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr8 rnr phi2 cms vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* error amplifier, 20 uA tail
+* error amplifier, 26 uA tail
 * The reference side drains into a flipped voltage follower (xm1, xmc), which
 * holds xc near 0.2 V so that the pair stays in saturation with its gates at
-* 0.25 V. xm2 takes a fixed 10 uA out of xc and leaves xm1 about 5 uA, so a
+* 0.25 V. xm2 takes a fixed 12 uA out of xc and leaves xm1 about 4 uA, so a
 * change in the reference side's current moves cmc about three times as much
 * as a plain diode would.
 xt ct vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad={0.29*32} as={0.29*32} pd={2*32.29} ps={2*32.29}
@@ -35,7 +35,7 @@ xmc cmc vbx xc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xmb cmc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad={0.29*8} as={0.29*8} pd={2*8.29} ps={2*8.29}
 xm2 xc nf vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* local biases, 5 uA each
+* local biases, 6.5 uA each
 xf1 nf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad={0.29*8} as={0.29*8} pd={2*8.29} ps={2*8.29}
 xf2 nf nf vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xx1 vbx vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad={0.29*8} as={0.29*8} pd={2*8.29} ps={2*8.29}

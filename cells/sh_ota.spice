@@ -9,7 +9,10 @@
 .subckt sh_ota vdd vss inp inn outp outn cmc vbp en enb
 
 * bias diode and cascode references
-xbd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad={0.29*32} as={0.29*32} pd={2*32.29} ps={2*32.29}
+* xbd is 24 um, not 32, so every vbp mirror runs at 4/3 of the reference.
+* The 40 MS/s reset needs that bandwidth at ss_cold, where a 1:1 copy left
+* about 0.03% of the previous held value on C2.
+xbd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad={0.29*24} as={0.29*24} pd={2*24.29} ps={2*24.29}
 xbn1 nb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad={0.29*16} as={0.29*16} pd={2*16.29} ps={2*16.29}
 xbn2 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad={0.29*2} as={0.29*2} pd={2*2.29} ps={2*2.29}
 xbp1 vbpc nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad={0.29*2} as={0.29*2} pd={2*2.29} ps={2*2.29}
@@ -17,7 +20,7 @@ xbp2 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=
 xbc1 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad={0.29*16} as={0.29*16} pd={2*16.29} ps={2*16.29}
 xbc2 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail, 90 uA, and input pair
+* tail, 120 uA, and input pair
 xt tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=1 ad={0.29*144} as={0.29*144} pd={2*144.29} ps={2*144.29}
 xip xa inp tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad={0.29*80} as={0.29*80} pd={2*80.29} ps={2*80.29}
 xin xb inn tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad={0.29*80} as={0.29*80} pd={2*80.29} ps={2*80.29}
@@ -49,7 +52,7 @@ xpb cb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=81 l=0.35 ad={0.29*81} as={0.29*
 xha pa vbpc ca vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=0.5 ad={0.29*75} as={0.29*75} pd={2*75.29} ps={2*75.29}
 xhb pb vbpc cb vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=0.5 ad={0.29*75} as={0.29*75} pd={2*75.29} ps={2*75.29}
 
-* output sinks, 2x the mirror inputs plus the CM sinks (50 uA nominal)
+* output sinks, 2x the mirror inputs plus the CM sinks (about 65 uA nominal)
 xsp sp da vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 ad={0.29*20} as={0.29*20} pd={2*20.29} ps={2*20.29}
 xsn sn db vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 ad={0.29*20} as={0.29*20} pd={2*20.29} ps={2*20.29}
 xcp sp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad={0.29*12} as={0.29*12} pd={2*12.29} ps={2*12.29}

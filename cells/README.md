@@ -22,35 +22,19 @@ With run low the channel is idle. Its phi1 switches and S1 are closed, its own c
 
 ### OTA and CMFB
 
-sh_ota is a symmetrical current-mirror OTA with a pfet_01v8_lvt input pair (80/0.35 each, 90 uA tail). Each mirror input is a flipped voltage follower, which keeps the pair drains near 0.2 V so that the pair stays in saturation with its gates at 0.25 V. The outputs are sunk by twice one input current through a cascoded NMOS sink and sourced by three times the other through a cascoded NMOS turn-around and cascoded PMOS mirror. A third of each sink (50 uA) is set by cmc, which is the CMFB's control. Each output also carries 400 fF of MIM for reset-phase margin at ff_hot.
+sh_ota is a symmetrical current-mirror OTA with a pfet_01v8_lvt input pair (80/0.35 each, 120 uA tail at tt). Each mirror input is a flipped voltage follower, which keeps the pair drains near 0.2 V so that the pair stays in saturation with its gates at 0.25 V. The outputs are sunk by twice one input current through a cascoded NMOS sink and sourced by three times the other through a cascoded NMOS turn-around and cascoded PMOS mirror. About 65 uA of each sink is set by cmc, which is the CMFB's control. Each output also carries 400 fF of MIM for reset-phase margin at ff_hot. The bias diode (xbd, 24 um) takes the 20 uA from bias_gen, so every vbp mirror runs at 4/3 of it. A 32 um diode with a 90 uA tail left the reset 8 time constants at ss_cold and about 0.2% of reset memory in the held value (doc/failures/sh-ota-reset-memory.md).
 
 sh_cmfb senses the virtual-ground CM through two 50 fF MIM capacitors. Two more 50 fF capacitors are emptied against Vg in reset and laid across the sense capacitors in hold, which walks the sense charge to zero without a DC path on the virtual grounds. The error amplifier is a PMOS pair (sense against Vg) whose reference side drains into a flipped voltage follower that makes cmc.
 
 ### Results
 
-All figures are schematic, from `signoff sim signoff/sampler.toml BENCH --corner C`, with bias_gen as the bias.
-
-| Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| loop: dm_phase_margin_deg (row min 60) | 71.2 | 75.0 | 76.4 | 62.7 |
-| loop: cm_phase_margin_deg (row min 45) | 54.6 | 50.1 | 66.7 | 64.5 |
-| loop: hold_gain_db (budget 60) | 45.5 | 45.2 | 43.8 | 42.3 |
-| loop: reset_gain_db (budget 40) | 35.6 | 35.3 | 28.1 | 34.9 |
-| loop: gm_ms (budget 2.5 at ss_hot) | 2.69 | 2.29 | 2.45 | 3.04 |
-| loop: ota_current_ua, OTA, CMFB and bias | 696 | 528 | 656 | 995 |
-| channel: settling_error_pct (0.1) | -0.005 | 0.054 | 0.076 | -0.021 |
-| channel: held_final_mv, 400 mV step | 393.6 | 392.7 | 392.7 | 388.8 |
-| channel: hold_cm_v (VDD/2) | 0.609 | 0.522 | 0.541 | 0.767 |
-| channel: reset_cm_v (Vg) | 0.212 | 0.179 | 0.194 | 0.292 |
-| channel: channel_current_ua | 696 | 528 | 656 | 992 |
-| channel: ib_pin_v | 0.70 | 0.47 | 0.54 | 0.93 |
-
-The loop bench breaks the loop at the virtual grounds with 1 GH chokes and 1 F injection capacitors, with every switch tied to its phase, and the hold operating point set by chokes to the outputs. The channel bench runs one channel at 40 MS/s with 100 ps phase edges, a full-scale step and a 9 MHz sine, and takes the settled value by stopping the clock in the hold four samples after the step.
+The figures of every bench at every corner are in doc/datasheet.md, generated from the sign-off run. The loop bench breaks the loop at the virtual grounds with 1 GH chokes and 1 F injection capacitors, with every switch tied to its phase, and the hold operating point set by chokes to the outputs. The channel bench (a design bench that sign-off does not run) drives one channel at 40 MS/s with 100 ps phase edges, a full-scale step and a 9 MHz sine, and takes the settled value by stopping the clock in the hold four samples after the step.
 
 ### Open items
 
-- The DC gain is 42 to 46 dB in hold (worst of the hold CM and +-0.2 V) against 60 dB, and 28 to 36 dB at the reset level against 40 dB. Both are limited by the output resistance that fits in 1.25 V at 150 uA a branch. Settling against the settled value of the same channel is unaffected, and the held offset scales as 3 Vos / A_reset.
-- The hold CM is 66 to 103 mV below mid-supply at tt and the slow corners and 42 mV above it at ff_hot. The CMFB's gain is low, so the virtual grounds sit 23 to 50 mV off Vg, and the hold CM moves three times as much.
+- The DC gain is about 41 to 46 dB in hold against 60 dB, and 26 to 33 dB at the reset level against 40 dB. The PMOS output side cannot get the output resistance it needs in about 0.4 V of headroom at 1.25 V, and the output sinks are in triode at the reset level. Settling against the settled value of the same channel is unaffected, but the gain error (about 3/A_hold) moves with the supply, which shows on a slow supply ramp (runs/attempts/hold_gain-1.md and -2.md).
+- The hold CM is well below mid-supply at tt and the slow corners and above it at ff_hot. The CMFB's fast path has a gain of about 2, which is what the CM phase margin allows, so the virtual grounds sit 20 to 50 mV off Vg and the hold CM moves three times as much.
+- The channel-to-channel offset is several times the row (runs/attempts/offset_mismatch-1.md and -2.md, doc/failures/offset-follower-leak.md).
 - An idle channel draws about 1.3 uA at ff_hot, mostly through the lvt PMOS output cascodes.
 
 ## bias_gen
