@@ -30,7 +30,7 @@ table (schematic, no layout yet) unless the row says otherwise.
        after a full-scale step with the same channel's fifth sample, held
        with the clock stopped until it no longer moves.
      - settle at every corner (row settling), sample40 at every corner.
-       DR1_TODAY
+       Today the first sample after the step is within 0.037% of the settled value at every corner (worst ff_hot), with the reset memory at 0.021% at most. The first cut read 0.12% at ss_hot and 0.2% at ss_cold, which took a longer track in phase_gen and a third more OTA current (doc/failures/sh-ota-reset-memory.md).
    * - DR2
      - major
      - Offset at tt and ss_cold. In reset the output sits at Vg, where a
@@ -38,7 +38,7 @@ table (schematic, no layout yet) unless the row says otherwise.
        30 dB. The held offset is 3 Vos (1/(1 + A_reset) - 1/A_hold).
      - At least 40 dB of DC gain at the reset level as well as 60 dB in hold.
      - loop prints both DC gains at every corner, offset runs 30 mismatch
-       samples at tt (row offset_mismatch). DR2_TODAY
+       samples at tt (row offset_mismatch). Today the DC gain is 41.6 to 45.6 dB in hold and 25.6 to 32.6 dB at the reset level, both missed and pending, and offset_mismatch misses at 8.5 mV (3 sigma). The offset leaks four times more than the formula predicts (runs/attempts/offset_mismatch-2.md).
    * - DR3
      - critical
      - Power-down with S1 open leaves every vx at the input common mode
@@ -47,7 +47,7 @@ table (schematic, no layout yet) unless the row says otherwise.
        10 mV of ground. The datasheet gives the power-down input load.
      - powerdown at every corner, clock running with a full-scale sine and
        clock stopped with the input at its common mode. Every node of the
-       project's own cells is checked, not a hand-made list. DR3_TODAY
+       project's own cells is checked, not a hand-made list. Today no node is more than 50 mV from a rail at any corner in either case. The first run found the channels' ib pins and one bias cascode node floating, now pulled down (doc/failures/powerdown-floating-bias-nodes.md).
    * - DR4
      - critical
      - Supply ramp with en high. A controller reset only by en starts with
@@ -60,7 +60,7 @@ table (schematic, no layout yet) unless the row says otherwise.
      - wake with supply ramps of 0.1 and 10 µs (row valid_after_settling),
        startup with the same ramps (row bias_startup), and the logic
        bench's reset test with en high and bias_ok low (row logic_reset).
-       DR4_TODAY
+       Today logic_reset reads 0, bias_startup is at most 153 ns, and the first valid sample after a 0.1 us ramp is within 0.001%. After the 10 us ramp it misses at tt, ss_hot and ff_hot (see R4).
    * - DR5
      - major
      - Power-down with the clock running at ff_hot. An ungated clock tree
@@ -70,7 +70,7 @@ table (schematic, no layout yet) unless the row says otherwise.
        asynchronous controller reset.
      - powerdown at ff_hot with the clock running and with it stopped
        before en falls (row powerdown_current). The controller's own
-       flip-flops are not simulated (d_cosim draws nothing). DR5_TODAY
+       flip-flops are not simulated (d_cosim draws nothing). Today 4.17 uA with the clock running and 3.94 uA with it stopped, at ff_hot.
    * - DR6
      - major
      - 20 MS/s mode. Pull-downs on channel B's references ground the shared
@@ -79,7 +79,7 @@ table (schematic, no layout yet) unless the row says otherwise.
      - Series switches cut each channel's references before its pull-downs
        act. Vr comes from a source of at most 1 kΩ.
      - sample20 prints the shared Vr and Vg and channel A's hold CM,
-       sample40 prints the hold CM of both channels. DR6_TODAY
+       sample40 prints the hold CM of both channels. Today Vr is 325 mV and Vg 250 mV at tt in both modes, and neither falls in 20 MS/s mode. The hold CM misses its own 25 mV row (83.8 mV at tt, 119.8 mV at ss_cold), from the CMFB, not from the references.
    * - DR7
      - major
      - Wake at ss_cold. Valid at a fixed time can come before the first good
@@ -89,7 +89,7 @@ table (schematic, no layout yet) unless the row says otherwise.
        100 ns.
      - wake prints valid time minus settling time for each wake-up (figure
        wake.valid_margin_ns), and a planted logic fault that shortens
-       N_valid must be caught. DR7_TODAY
+       N_valid must be caught. Today the margin is at least 300 ns after en and after a 0.1 us ramp at every corner (own rows), and the planted logic fault is caught (11284 mismatches).
    * - DR8
      - major
      - 40 MS/s. If sel changed on the rising clock edge, the channel entering
@@ -97,7 +97,7 @@ table (schematic, no layout yet) unless the row says otherwise.
      - sel changes on the falling edge and reaches the NAND gates after the
        clock edge.
      - sample40 counts extra φ1 pulses of each channel over the record (must
-       be zero) and prints the sampling skew. DR8_TODAY
+       be zero) and prints the sampling skew. Today no extra pulse at any corner, and the skew is below 0.5 ps (nominal, no mismatch).
    * - DR9
      - major
      - SNDR with mismatch. (Rs + R + R_on) C1 turns R mismatch into skew,
@@ -106,7 +106,7 @@ table (schematic, no layout yet) unless the row says otherwise.
        inv_4.
      - The model with a sampling delay per channel and its planted fault are
        not built yet, and stand in the pending list. sample40 prints the
-       nominal skew. DR9_TODAY
+       nominal skew. Today -0.03 ps at tt.
    * - DR10
      - minor
      - Noise at 70 C. Reset-phase OTA noise enters the held value three
@@ -122,21 +122,21 @@ table (schematic, no layout yet) unless the row says otherwise.
      - speed passes through two flip-flops once, and every decision uses
        that copy.
      - The logic bench steps speed at every offset across one clock period
-       (row logic_bench). DR11_TODAY
+       (row logic_bench). Today logic_bench reads 0 mismatches.
    * - DR12
      - minor
      - CI time. About 280 CPU minutes of benches, and faults aimed at long
        benches rerun many of them.
      - offset and feedthrough run the channels, phase generators and bias
        without the controller. The circuit fault is aimed at feedthrough.
-     - CI prints the CPU time of each bench. DR12_TODAY
+     - CI prints the CPU time of each bench. Today the whole sign-off run takes about 25 minutes on 8 cores, and the longest single run (wake) about 9 minutes.
    * - DR13
      - minor
      - Power-down at 1.45 V with a bridge whose high level is fixed at
        1.35 V leaves PMOS of the kit cells partly on.
      - Every bridge level follows the corner's vdd, and every bridge and
        gate delay is set.
-     - powerdown at ff_hot (row powerdown_current). DR13_TODAY
+     - powerdown at ff_hot (row powerdown_current). Today 4.17 uA at ff_hot.
    * - R1
      - major
      - The settle bench could not see incomplete hold settling. Every hold
@@ -147,7 +147,7 @@ table (schematic, no layout yet) unless the row says otherwise.
        end of that long hold is the final value. The bench also prints the
        hold error and the reset memory on their own.
      - settle (row settling, figures hold_error_pct and memory_error_pct).
-       R1_TODAY
+       Today the hold error alone is at most 0.021% and the reset memory at most 0.021%, at every corner. The first cut showed the two with opposite signs, which the old comparison would have hidden in part.
    * - R2
      - major
      - The model has no static nonlinearity, so a third harmonic from OTA
@@ -167,7 +167,7 @@ table (schematic, no layout yet) unless the row says otherwise.
        channel A, so the first falling clock edge after valid always
        samples channel A. The port table says so.
      - The logic bench checks the rule against its reference model, and
-       sample40 prints first_valid_is_a. R3_TODAY
+       sample40 prints first_valid_is_a. Today the logic bench and sample40 at every corner agree (first_valid_is_a is 1). An early measurement that took the first sample after valid in time, not by clock edge, read channel B, since valid rises a little after the same edge that ends B's track.
    * - R4
      - major
      - On a slow supply ramp with en high, a current detector raises
@@ -176,4 +176,4 @@ table (schematic, no layout yet) unless the row says otherwise.
      - bias_ok also needs a headroom replica to pass, so it stays low until
        the supply is usable.
      - startup and its slow-ramp case print the supply at which bias_ok
-       rises. R4_TODAY
+       rises. Today bias_ok rises once, at 1.04 to 1.17 V, on a 1 ms ramp. On the 10 us ramp the first valid sample still misses by 0.21 to 2.2% at tt, ss_hot and ff_hot, because bias_ok fires near 1.05 V and the held value moves with the supply (the OTA gain is about 45 dB). The row stays open.
