@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any circuit was
-drawn, and again later from the specification alone. Each row gives the
-failing case that was found, how bad it is, what the design does about it,
+Rows DR1 to DR13 are the faults that the design review of the plan found by
+reading and hand calculation before any circuit was drawn. Rows R1 to R4 are
+the cases of a second reading of the plan against the specification. Each
+row gives the failing case, how bad it is, what the design does about it,
 and the run that shows the fix. The last column says what that run shows
 today. Figures come from the sign-off run named in the README's results
 table (schematic, no layout yet) unless the row says otherwise.

@@ -1,6 +1,6 @@
 # biaxial-sampler
 
-biaxial-sampler is a two-channel time-interleaved sample-and-hold in SKY130 for the baseband ADC of a duty-cycled radio receiver. It samples a 0.8 Vpp differential input at 40 MS/s on two channels, or at 20 MS/s on channel A alone, and wakes from power-down fast enough for the radio to sleep between packets. Each channel is a cross-coupled, offset-compensated reset-opamp sample-and-hold after the low-voltage front end of Sin, U and Martins (1.2 V time-interleaved pipelined ADC, IET Circuits, Devices & Systems, 2009, section 3.1). A SystemVerilog controller sequences wake-up and runs inside the ngspice transient through d_cosim.
+biaxial-sampler is a two-channel time-interleaved sample-and-hold in SKY130 for the baseband ADC of a duty-cycled radio receiver. It samples a 0.8 Vpp differential input at 40 MS/s on two channels, or at 20 MS/s on channel A alone, and wakes from power-down fast enough for the radio to sleep between packets. Each channel is a cross-coupled, offset-compensated reset-opamp sample-and-hold after the low-voltage front end in S.-W. Sin, Seng-Pan U and R. P. Martins, "1.2-V, 10-bit, 60-360 MS/s time-interleaved pipelined analog-to-digital converter in 0.18 um CMOS with minimised supply headroom" (IET Circuits, Devices & Systems, 2009), section 3.1. A SystemVerilog controller sequences wake-up and runs inside the ngspice transient through d_cosim.
 
 ```
  inp,inn ──┬── R ─ vx_a ── channel A (C1, C2 crossed, C3, OTA, SC CMFB) ── outap,outan ── next stage
