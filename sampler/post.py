@@ -15,7 +15,6 @@ from . import measure
 from .netlist import floating_nodes
 from .waveform import WaveformError, at, crossings, load, mean_between, vector
 
-FULL_SCALE = 0.4
 SETTLE_TOLERANCE_PCT = 0.1
 
 
