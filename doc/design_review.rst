@@ -130,7 +130,7 @@ table (schematic, no layout yet) unless the row says otherwise.
        benches rerun many of them.
      - offset and feedthrough run the channels, phase generators and bias
        without the controller. The circuit fault is aimed at feedthrough.
-     - CI prints the CPU time of each bench. Today a whole run of .ci/run takes about 21 minutes on 8 cores, and the longest single run (wake at ss_cold) 8 minutes.
+     - CI prints the CPU time of each bench. Today a whole run of .ci/run takes about 21 minutes on 8 cores, and the longest single run (wake at ff_hot) 8 minutes.
    * - DR13
      - minor
      - Power-down at 1.45 V with a bridge whose high level is fixed at
