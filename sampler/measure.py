@@ -45,14 +45,16 @@ def held_at(time, vdiff, instant, end):
     return held - reset_level
 
 
-def interleave(first, second):
-    """Merge two channels' (instants, values) into one record in time order.
+def interleave(*channels):
+    """Merge channels' (instants, values) into one record in time order.
 
-    Returns the instants, the values and the channel of each (0 for first).
+    Returns the instants, the values and the channel of each (its position
+    in the argument list).
     """
-    instants = np.concatenate((first[0], second[0]))
-    values = np.concatenate((first[1], second[1]))
-    channel = np.concatenate((np.zeros(first[0].size, int), np.ones(second[0].size, int)))
+    instants = np.concatenate([instants for instants, _ in channels])
+    values = np.concatenate([values for _, values in channels])
+    channel = np.concatenate([np.full(instants.size, index, int)
+                              for index, (instants, _) in enumerate(channels)])
     order = np.argsort(instants, kind="stable")
     return instants[order], values[order], channel[order]
 

@@ -229,12 +229,8 @@ def wake_case(waves, level, start, stop, enable, channels):
     for name, (_, _, values) in holds.items():
         if values.size < 8:
             raise WaveformError(f"channel {name} held {values.size} samples, 8 needed")
-    instants = np.concatenate([holds[name][0] for name in channels])
-    values = np.concatenate([holds[name][2] for name in channels])
-    final = np.concatenate([np.full(holds[name][2].size, holds[name][2][-3:].mean())
-                            for name in channels])
-    order = np.argsort(instants, kind="stable")
-    instants, values, final = instants[order], values[order], final[order]
+    instants, values, owner = measure.interleave(*[(holds[name][0], holds[name][2]) for name in channels])
+    final = np.array([holds[name][2][-3:].mean() for name in channels])[owner]
     settled = measure.first_settled(instants, values, final, SETTLE_TOLERANCE_PCT)
     valid = crossings(part["time"], vector(part, "valid"), level, "rise")
     if not valid.size:
