@@ -123,7 +123,7 @@ With run low, selrun, request_n and track_n stay high whatever clk does, so phi1
 
 ### Results
 
-Bench phases, `signoff sim signoff/sampler.toml phases --corner C`:
+Bench phases, `signoff sim signoff/sampler.toml phases --corner C`, schematic, on this cell:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
