@@ -17,9 +17,10 @@ build/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-# Whole sampler at typical, 40 MS/s, 9.375 MHz full-scale input
+# Whole sampler at typical, 40 MS/s, 9.375 MHz full-scale input. A missed
+# row is printed but does not stop make, while a failed run does.
 sim: setup build/rtl/controller.vvp
-	signoff sim signoff/sampler.toml sample40 --corner tt
+	$(PYTHON) -m sampler.simulate signoff/sampler.toml sample40 tt
 	$(PYTHON) -m sampler.plot $(SAMPLE40_RUN)/sample40.dat build/sample40_tt.png
 
 pytest: setup
@@ -35,7 +36,7 @@ test: pytest signoff
 
 # Datasheet tables from the last sign-off run
 datasheet: setup
-	$(PYTHON) -m sampler.datasheet build/signoff/sampler doc/datasheet.md
+	$(PYTHON) -m sampler.datasheet signoff/sampler.toml build/signoff/sampler doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -1,9 +1,4 @@
-"""CPU time of every bench run under a sign-off build folder.
-
-Reads ngspice's own "Total analysis time" from each run.log and prints one
-line a bench: runs, total and longest run in seconds. A run whose log has no
-such line is counted and named, so a crashed run is never read as fast.
-"""
+"""CPU time of every bench run under a sign-off build folder, from ngspice's own report."""
 
 import re
 import sys
@@ -14,16 +9,17 @@ PATTERN = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MUL
 
 
 def bench_times(root):
+    """{bench: [(seconds, log)]} and the logs with no analysis time."""
     times = defaultdict(list)
-    missing = defaultdict(list)
+    missing = []
     for log in sorted(Path(root).glob("**/spec/*/**/run.log")):
         parts = log.parts
         bench = parts[parts.index("spec") + 1]
         found = PATTERN.findall(log.read_text(errors="replace"))
         if found:
-            times[bench].append(sum(float(value) for value in found))
+            times[bench].append((sum(float(value) for value in found), log))
         else:
-            missing[bench].append(log)
+            missing.append(log)
     return times, missing
 
 
@@ -33,15 +29,21 @@ def main(argv):
     if not times and not missing:
         print(f"no bench run logs under {root}")
         return 1
+
     print(f"{'bench':<14}{'runs':>6}{'cpu_s':>10}{'longest_s':>11}")
-    for bench in sorted(set(times) | set(missing)):
-        values = times.get(bench, [])
-        total = sum(values)
-        longest = max(values, default=0.0)
-        print(f"{bench:<14}{len(values):>6}{total:>10.1f}{longest:>11.1f}")
-        for log in missing.get(bench, []):
-            print(f"  no analysis time in {log}")
-    return 0
+    for bench in sorted(times):
+        seconds = [value for value, _ in times[bench]]
+        print(f"{bench:<14}{len(seconds):>6}{sum(seconds):>10.1f}{max(seconds):>11.1f}")
+
+    runs = [run for bench in times.values() for run in bench]
+    if runs:
+        longest, log = max(runs, key=lambda run: run[0])
+        print(f"total: {len(runs)} runs, {sum(value for value, _ in runs) / 60:.1f} CPU minutes")
+        print(f"longest run: {longest / 60:.1f} CPU minutes, {log.parent}")
+    # A crashed run has no time, and must not pass as a fast one.
+    for log in missing:
+        print(f"no analysis time in {log}")
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

@@ -9,14 +9,22 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import measure  # noqa: E402
-from .waveform import crossings, load, vector  # noqa: E402
+from .waveform import WaveformError, crossings, load, vector  # noqa: E402
 
 
 def main(argv):
     if len(argv) != 3:
         print("usage: python3 -m sampler.plot SAMPLE40_DAT PNG", file=sys.stderr)
         return 2
-    waves = load(argv[1])
+    try:
+        return plot(argv[1], argv[2])
+    except WaveformError as error:
+        print(f"plot: {error}", file=sys.stderr)
+        return 1
+
+
+def plot(source, target):
+    waves = load(source)
     time = waves["time"]
     level = 0.5 * vector(waves, "clk").max()
     valid = crossings(time, vector(waves, "valid"), level, "rise")
@@ -40,8 +48,8 @@ def main(argv):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8, loc="upper right")
     figure.tight_layout()
-    figure.savefig(argv[2])
-    print(f"wrote {argv[2]}")
+    figure.savefig(target)
+    print(f"wrote {target}")
     return 0
 
 
