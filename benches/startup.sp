@@ -139,7 +139,9 @@ let okc = v(ok_c) - v(vdd_c) / 2 - 0.3
 meas tran tok_a when oka=0 rise=1
 meas tran tok_b when okb=0 rise=1
 meas tran tok_c when okc=0 rise=1
+meas tran vdd_ok_fast find v(vdd_b) at=tok_b
 meas tran vdd_ok find v(vdd_c) at=tok_c
+let bias_ok_vdd_fast_mv = vdd_ok_fast * 1e3
 let bias_ok_vdd_mv = vdd_ok * 1e3
 let early_en = ts_a - tok_a
 let early = early_en
@@ -165,6 +167,7 @@ echo "vr_mv = $&vr_mv"
 echo "vg_mv = $&vg_mv"
 echo "current_ua = $&current_ua"
 echo "pd_current_ua = $&pd_current_ua"
+echo "bias_ok_vdd_fast_mv = $&bias_ok_vdd_fast_mv"
 echo "bias_ok_vdd_mv = $&bias_ok_vdd_mv"
 echo "bias_ok_edges_slow = $&bias_ok_edges_slow"
 * On the slow ramp ib keeps following vdd by a few percent after bias_ok

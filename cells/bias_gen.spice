@@ -1,6 +1,12 @@
 * bias_gen: constant-gm bias, start-up, power-down, bias_ok, references vr and vg
 
 .subckt bias_gen vdd vss en ib_a ib_b vr vg bias_ok
+xcore vdd vss en ib_a ib_b vr vr vg bias_ok bias_gen_core
+.ends bias_gen
+
+* The Vr buffer senses its output on its own pin (vr_sense), so that a bench
+* can break the buffer's loop there.
+.subckt bias_gen_core vdd vss en ib_a ib_b vr vr_sense vg bias_ok
 
 * enable buffers
 xmen1n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -83,13 +89,48 @@ xmspd hs en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xmsin hsn hs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsip hsn hs vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
+* supply detector
+* sg rises once 0.57 vdda passes the gate drop of a long lvt nmos at 5 uA,
+* which moves by under 1% over the corners, so the threshold sits at 1.20 to
+* 1.23 V. bias_ok waits for it because the held value moves with the supply.
+xrst vdda sdiv vss sky130_fd_pr__res_high_po w=0.35 l=215
+xrsb1 sdiv shy vss sky130_fd_pr__res_high_po w=0.35 l=318
+xrsb2 shy vss vss sky130_fd_pr__res_high_po w=0.35 l=17.5
+
+* hysteresis, about 20 mV
+xmshy shy sc2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference and comparator
+xmsrp sref vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsrn sref sref vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmst stail vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsi1 sd1 sdiv stail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsi2 sc1 sref stail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsl1 sd1 sd1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsl2 sc1 sd1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms2p sc2 sc1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms2n sc2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output inverter
+xmsgn sg sc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsgp sg sc2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* power-down clamps
+xmsrpd sref en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmstpd stail en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsd1pd sd1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsc1pd sc1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsc2pd sc2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * bias_ok logic
 xmgp1 z xn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmgp2 z h vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmgp3 z hsn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmgp4 z sg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmgn1 z xn zm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmgn2 zm h zm2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmgn3 zm2 hsn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmgn3 zm2 hsn zm3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmgn4 zm3 sg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * schmitt inverter, so a slow supply ramp gives one clean edge
 * In power-down the feedback pmos alone would leave tp one threshold above vss.
@@ -127,7 +168,7 @@ xrrc vrref vss vss sky130_fd_pr__res_high_po w=0.35 l=54.5
 * A follower output stage would need its gate above the input pair's drain
 * range at 0.33 V, so the output is a common-source nmos with a pmos source.
 xmot ot vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmoi1 od vr ot ot sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmoi1 od vr_sense ot ot sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmoi2 og vrref ot ot sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmol1 od od vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmol2 og od vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -152,6 +193,11 @@ cw5 s vss 3f
 cw6 hd vss 3f
 cw7 g vss 2f
 cw27 hs vss 3f
+cw28 sdiv vss 5f
+cw29 sref vss 3f
+cw30 sc1 vss 3f
+cw31 sc2 vss 3f
+cw32 sg vss 3f
 cw21 pc vss 3f
 cw23 nc vss 3f
 cw24 vcn vss 30f
@@ -172,4 +218,4 @@ cw17 vg vss 50f
 cw18 ib_a vss 30f
 cw19 ib_b vss 30f
 
-.ends bias_gen
+.ends bias_gen_core

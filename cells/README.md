@@ -39,7 +39,7 @@ The figures of every bench at every corner are in doc/datasheet.md, generated fr
 
 ## bias_gen
 
-bias_gen is a beta-multiplier (constant-gm) core of 10 uA a branch, with cascoded NMOS sinks that take 20 uA each out of the channels' ib pins. The core runs on a local rail (vdda) behind one hvt header, so power-down opens the header, pulls vdda and every analog node to vss, and leaves only the header's and the logic's leakage. A static start-up injector pulls vbp down while the current detector says the core is off, and it is off once the core runs. Vr comes from a two-stage Miller buffer and Vg from a decoupled ladder.
+bias_gen is a beta-multiplier (constant-gm) core of 10 uA a branch, with cascoded NMOS sinks that take 20 uA each out of the channels' ib pins. The core runs on a local rail (vdda) behind one hvt header, so power-down opens the header, pulls vdda and every analog node to vss, and leaves only the header's and the logic's leakage. A static start-up injector pulls vbp down while the current detector says the core is off, and it is off once the core runs. Vr comes from a two-stage Miller buffer and Vg from a decoupled ladder. The cell itself is bias_gen_core, whose Vr buffer senses its output on a pin of its own (vr_sense), and bias_gen ties that pin to vr. The vr_loop bench breaks the buffer's loop there.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -56,15 +56,20 @@ The core's n2 is four times n1 and both sit near moderate inversion, so the curr
 
 Vr is the sum of a small share of vdd and a larger share of an NMOS gate drop (vq), taken by a resistor network at the buffer's input. The gate drop is high at the slow corner, where the supply is low, and low at the fast corner, so Vr stays near 0.33 V at every corner with a slope of about 0.1 V/V. The buffer's output is a common-source NMOS with a PMOS source and 8 pF on the pin. Its impedance is about 150 ohm at 10 kHz and peaks near 1.1 kohm at 8 MHz. The switched C1 load pulls vr down by about 18 mV at the start of each track, and the buffer restores it within the track, so the value at the end of a track sits a few mV above the buffer's DC level. We trimmed the network for the end-of-track value with both channels at 40 MS/s.
 
-bias_ok is the AND of three detectors, through a Schmitt trigger and a buffer:
+bias_ok is the AND of four detectors, through a Schmitt trigger and a buffer:
 
-| Detector | High (good) when | Sets the threshold at |
+| Detector | High (good) when | Role |
 |---|---|---|
-| Current | A copy of the core's NMOS current (5 uA) beats a resistor from vdd, about half the final current | low supply, before the core runs |
-| Diode pair | vdd exceeds one PMOS diode drop plus one NMOS gate drop | ss corners |
-| Switch replica | An lvt NMOS with its source on vr and its gate on vdda passes 1 uA, about 0.2 V of overdrive | tt and ff corners |
+| Current | A copy of the core's NMOS current (5 uA) beats a resistor from vdd, about half the final current | keeps bias_ok low before the core runs |
+| Diode pair | vdd exceeds one PMOS diode drop plus one NMOS gate drop | headroom of the input pair |
+| Switch replica | An lvt NMOS with its source on vr and its gate on vdda passes 1 uA, about 0.2 V of overdrive | headroom of the channel switches, and Vr settled after en |
+| Supply | A divided vdda (about 0.57 of it) exceeds the gate drop of a long lvt NMOS at a 5 uA copy of the core current | sets the threshold at every corner |
+
+The held value moves with the supply, because the OTA's hold gain rises with headroom, so bias_ok must wait until the supply is close to its working range and not only until the bias can run. The supply detector is a comparator. Its reference is an nfet_01v8_lvt of 3/4 um, diode-connected, at a copy of the core current. The core current rises with temperature about as fast as the threshold voltage falls, so the gate drop is 0.69 V within 0.5% over the four corners, and the threshold on the 10 us ramp lies between 1.21 and 1.23 V. The divider sits on vdda and its lower leg has a short section that an NMOS shorts while the comparator reads low, which gives about 20 mV of hysteresis. A second stage and an inverter make the output rail to rail.
 
 The current detector's pull-up is a resistor, not a current copy, so below about 0.8 V, where every device is subthreshold, it still reads the core as off and bias_ok stays low.
+
+The held value at the end of a 10 us supply ramp still carries the OTA's supply sensitivity. On the old bias_ok (near 1.05 V) the samples of that ramp stayed within 0.1% of their final value only above 1.27 V at tt and 1.43 V at ff_hot (wake at tt and ff_hot, before the supply detector). With the supply detector, valid rises about 80 mV of ramp after bias_ok, so tt passes with 0.058% and ff_hot cannot pass until the hold gain rises, since its threshold must stay below the 1.25 V minimum supply.
 
 ### Power-down
 
@@ -72,27 +77,39 @@ With en low the header is off, vdda and every analog node are pulled to vss, vr 
 
 ### Results
 
-Figures from benches/startup.sp (startup) and benches/startup_slow.sp (startup_slow), schematic.
+Figures from benches/startup.sp (startup) and benches/startup_slow.sp (startup_slow), `signoff sim signoff/sampler.toml BENCH --corner C`, schematic.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Sink current ib_a (uA) | 19.66 | 15.32 | 18.64 | 26.62 |
-| Start-up after en (ns) | 107 | 153 | 137 | 96 |
-| Start-up after 0.1 us ramp (ns) | 86 | 135 | 119 | 63 |
+| Sink current ib_a (uA) | 19.65 | 15.30 | 18.63 | 26.62 |
+| Start-up after en (ns) | 116 | 159 | 141 | 102 |
+| Start-up after 0.1 us ramp (ns) | 92 | 141 | 121 | 68 |
 | Start-up after 10 us ramp (ns) | 0 | 0 | 0 | 0 |
-| Vr at the end of a track, both channels at 40 MS/s (mV) | 329.3 | 326.6 | 317.8 | 334.0 |
+| Vr at the end of a track, both channels at 40 MS/s (mV) | 329.1 | 326.3 | 317.6 | 333.8 |
 | Vr unloaded, 1.25 and 1.45 V (mV) | 314 / 334 | 321 / 341 | 313 / 333 | 314 / 332 |
-| Vg at the end of a track (mV) | 248.5 | 226.5 | 227.4 | 268.1 |
-| Supply current, enabled (uA) | 165 | 131 | 147 | 215 |
-| Supply current, power-down (uA) | 0.0005 | 0.00002 | 0.0009 | 0.047 |
-| bias_ok threshold, 10 us ramp (mV) | 1071 | 1181 | 1067 | 1038 |
-| bias_ok threshold, 1 ms ramp (mV) | 1066 | 1174 | 1062 | 1035 |
-| ib_a when bias_ok rises on the 1 ms ramp (% of final) | 90 | 96 | 90 | 88 |
-| bias_ok ahead of ib_a within 1%, after en (ns) | 89 | 123 | 108 | 83 |
+| Vg at the end of a track (mV) | 248.1 | 226.0 | 227.0 | 267.7 |
+| Supply current, enabled (uA) | 175 | 139 | 155 | 228 |
+| Supply current, power-down (uA) | 0.0005 | 0.00003 | 0.0009 | 0.047 |
+| bias_ok threshold, 10 us ramp (mV) | 1210 | 1228 | 1219 | 1217 |
+| bias_ok threshold, 1 ms ramp (mV) | 1197 | 1214 | 1205 | 1206 |
+| bias_ok falling threshold, dc sweep (mV) | 1177 | 1195 | 1183 | 1187 |
+| ib_a when bias_ok rises on the 1 ms ramp (% of final) | 97.0 | 98.4 | 98.5 | 96.2 |
+| bias_ok ahead of ib_a within 1%, after en (ns) | 49 | 3 | 21 | 54 |
 
-A start-up time of 0 means ib_a was already within 1% of its final value when vdd reached 99% of its own. The unloaded Vr row comes from a dc sweep in a scratch deck, not from a signoff bench. bias_ok rises once on every ramp. It rises before ib_a is within 1% by design, because the current detector fires at about half the final current. On a slow ramp ib_a keeps following vdd by a few percent, so bias_ok is well ahead there (up to 2.1 us on the 10 us ramp at ff_hot).
+A start-up time of 0 means ib_a was already within 1% of its final value when vdd reached 99% of its own. The unloaded Vr row and the falling threshold come from dc sweeps of bias_gen alone in a scratch deck, not from a signoff bench. bias_ok rises once after en and once on every ramp. On the 0.1 us ramp it rises after the supply is complete (the startup bench prints the supply at that moment). On a slow ramp ib_a keeps following vdd by a few percent, so bias_ok is ahead of it there (up to 0.9 us on the 10 us ramp at ff_hot).
 
-The supply current includes the buffer's share of the switched Vr load. At tt it is 165 uA, or 0.22 mW. The sink current moves by 2.7% from 1.25 to 1.45 V at tt (dc sweep).
+The supply current includes the buffer's share of the switched Vr load. At tt it is 175 uA, or 0.24 mW, of which the supply detector takes about 10 uA. The sink current moves by 2.7% from 1.25 to 1.45 V at tt (dc sweep).
+
+The threshold's mismatch is not simulated. From the kit's mismatch parameters the comparator's input pair, mirror and reference give about 3.6 mV of input offset (one sigma), or about 6 mV at the supply, so the 1 ms threshold at ss_cold stays about 17 mV below 1.25 V at three sigma.
+
+The Vr buffer's loop, from benches/vr_loop.sp (vr_loop), `signoff sim signoff/sampler.toml vr_loop --corner C`, schematic. The bench breaks the loop at vr_sense with a 1 GH choke and a 1 F injection capacitor, and loads vr with the top level's wiring and two channels whose phases are held in track or hold. The table gives the worst of three loads: both channels in track (C1 of both halves of both channels through the Vr switches), channel A alone, and neither. Both channels in track is the worst at every corner.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Phase margin (deg) | 78.8 | 78.7 | 78.8 | 82.7 |
+| Unity-gain frequency, both in track (MHz) | 3.47 | 2.92 | 2.71 | 3.06 |
+| Gain margin (dB) | 55.2 | 55.6 | 56.4 | 57.7 |
+| DC loop gain (dB) | 49.2 | 55.8 | 48.1 | 35.7 |
 
 ### Open points
 
