@@ -152,9 +152,15 @@ if ts_c - tok_c > early
   let early = ts_c - tok_c
 end
 
-* edges of bias_ok on the slow ramp, which must be exactly one
+* edges of bias_ok, which must be exactly one in each case
+let n = length(oka)
+let hia = oka gt 0
+let steps = abs(hia[1,n-1] - hia[0,n-2])
+let bias_ok_edges_en = mean(steps) * length(steps)
+let hib = okb gt 0
+let steps = abs(hib[1,n-1] - hib[0,n-2])
+let bias_ok_edges_fast = mean(steps) * length(steps)
 let hic = okc gt 0
-let n = length(hic)
 let steps = abs(hic[1,n-1] - hic[0,n-2])
 let bias_ok_edges_slow = mean(steps) * length(steps)
 
@@ -169,6 +175,8 @@ echo "current_ua = $&current_ua"
 echo "pd_current_ua = $&pd_current_ua"
 echo "bias_ok_vdd_fast_mv = $&bias_ok_vdd_fast_mv"
 echo "bias_ok_vdd_mv = $&bias_ok_vdd_mv"
+echo "bias_ok_edges_en = $&bias_ok_edges_en"
+echo "bias_ok_edges_fast = $&bias_ok_edges_fast"
 echo "bias_ok_edges_slow = $&bias_ok_edges_slow"
 * On the slow ramp ib keeps following vdd by a few percent after bias_ok
 * rises, so the worst case is usually (c); (a) alone is printed as well.

@@ -96,7 +96,7 @@ Figures from benches/startup.sp (startup) and benches/startup_slow.sp (startup_s
 | ib_a when bias_ok rises on the 1 ms ramp (% of final) | 97.0 | 98.4 | 98.5 | 96.2 |
 | bias_ok ahead of ib_a within 1%, after en (ns) | 49 | 3 | 21 | 54 |
 
-A start-up time of 0 means ib_a was already within 1% of its final value when vdd reached 99% of its own. The unloaded Vr row and the falling threshold come from dc sweeps of bias_gen alone in a scratch deck, not from a signoff bench. bias_ok rises once after en and once on every ramp. On the 0.1 us ramp it rises after the supply is complete (the startup bench prints the supply at that moment). On a slow ramp ib_a keeps following vdd by a few percent, so bias_ok is ahead of it there (up to 0.9 us on the 10 us ramp at ff_hot).
+A start-up time of 0 means ib_a was already within 1% of its final value when vdd reached 99% of its own. The unloaded Vr row and the falling threshold come from dc sweeps of bias_gen alone in a scratch deck, not from a signoff bench. bias_ok rises exactly once after en and on every ramp (the startup benches count the edges of each case). On the 0.1 us ramp it rises after the supply is complete (the startup bench prints the supply at that moment). On a slow ramp ib_a keeps following vdd by a few percent, so bias_ok is ahead of it there (up to 0.9 us on the 10 us ramp at ff_hot).
 
 The supply current includes the buffer's share of the switched Vr load. At tt it is 175 uA, or 0.24 mW, of which the supply detector takes about 10 uA. The sink current moves by 2.7% from 1.25 to 1.45 V at tt (dc sweep).
 
