@@ -1,5 +1,6 @@
 * phases: phase_gen pair under the controller, 40 MS/s, run high then low
 .include cells/controller.spice
+.include cells/phase_gen.spice
 
 .param tclk=25n ten_rise=20n ten_fall=820n
 
@@ -100,5 +101,6 @@ echo "reset_ns = $&reset_ns"
 echo "idle_edges = $&idle_edges"
 echo "idle_internal_edges = $&idle_internal_edges"
 echo "current_ua = $&current_ua"
+rusage time
 .endc
 .end

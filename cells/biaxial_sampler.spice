@@ -1,4 +1,6 @@
 * biaxial_sampler top level
+.include cells/phase_gen.spice
+
 .subckt biaxial_sampler vdd vss inp inn clk en speed outap outan outbp outbn valid
 
 * clock gate and buffer

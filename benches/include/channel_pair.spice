@@ -1,4 +1,6 @@
 * both channels with their bias and phase generators, no controller
+.include cells/phase_gen.spice
+
 * The select flip-flop stands in for the controller's channel sequence. It
 * toggles on the falling clock edge and starts with channel B while the bias
 * is not yet up.

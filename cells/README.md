@@ -1,6 +1,6 @@
 # Cells
 
-One block a file, hand-written SPICE on the SKY130 kit. Every MOSFET carries its junction areas, and each cell has small capacitors for its estimated wiring. The leaf cells that sign-off lists are sh_ota, sh_cmfb, sh_channel, bias_gen and phase_gen. biaxial_sampler.spice (the top level) and controller.spice (the controller's d_cosim wrapper) are included by the decks.
+One block a file, hand-written SPICE on the SKY130 kit. Every MOSFET carries its junction areas, and each cell has small capacitors for its estimated wiring. The leaf cells that sign-off lists are sh_ota, sh_cmfb, sh_channel and bias_gen, and the kit logic cells, which are simulated from their extracted layouts (junction areas and cell wiring). phase_gen, biaxial_sampler.spice (the top level) and controller.spice (the controller's d_cosim wrapper) are included by the decks, because a listed phase_gen would get the kit's plain SPICE for its cells.
 
 ## sh_channel, sh_ota and sh_cmfb
 
