@@ -2,8 +2,10 @@
 .include benches/include/channel_pair.spice
 .include benches/include/loads.spice
 
-* The clock stops low after its falling edge at 492.55 ns.
-.param fclk=40e6 fin=9e6 tstop_clock=495n
+* The bias starts from its operating point, and the clock stops low after
+* its falling edge at 242.55 ns. The input starts a quarter period ahead, so
+* that from the clock stop on it is the same as in a 250 ns longer run.
+.param fclk=40e6 fin=9e6 tstop_clock=245n
 
 * supply and pins
 Vdd vdd 0 {vdd}
@@ -13,8 +15,8 @@ Rclk clk_src clk 50
 Ren en vdd 1k
 
 * input, 0.8 Vpp differential through 100 ohm per side
-Vinp src_p 0 SIN(0.25 0.2 {fin})
-Vinn src_n 0 SIN(0.25 -0.2 {fin})
+Vinp src_p 0 SIN(0.25 0.2 {fin} 0 0 90)
+Vinn src_n 0 SIN(0.25 -0.2 {fin} 0 0 90)
 Rsp src_p inp 100
 Rsn src_n inn 100
 
@@ -23,8 +25,11 @@ Xload outap outan outbp outbn 0 next_stage
 
 .save v(outap) v(outan) v(outbp) v(outbn) v(inp) v(inn) v(clk)
 
+* KLU solves the extracted kit cells' dense coupling about a fifth faster
+.options klu
+
 .control
-tran 50p 850n 0 1n
+tran 50p 600n 0 1n
 let vouta = v(outap) - v(outan)
 let voutb = v(outbp) - v(outbn)
 let vin = v(inp) - v(inn)

@@ -3,11 +3,12 @@
 .include cells/biaxial_sampler.spice
 .include benches/include/loads.spice
 
-* The step comes 4.5 ns after the clock pin falls at 1017.55 ns, clear of
-* that edge's sampling instant (about 1 ns later at tt). The channel that
-* tracks next samples at 1042.55 ns and every 50 ns after it. The clock stops
-* after its fifth sample, at 1242.55 ns, so that hold runs to the end.
-.param fclk=40e6 ten=20n tstep=1022n tstop_clock=1245n
+* The step comes 4.5 ns after the clock pin falls at 817.55 ns, clear of
+* that edge's sampling instant (about 1 ns later at tt). valid rises near
+* 0.64 us at tt and 0.75 us at ss_cold. The channel that tracks next samples
+* at 842.55 ns and every 50 ns after it. The clock stops after its fifth
+* sample, at 1042.55 ns, so that hold runs to the end.
+.param fclk=40e6 ten=20n tstep=822n tstop_clock=1045n
 
 * supply and pins
 Vdd vdd 0 {vdd}
@@ -31,8 +32,11 @@ Cvalid valid 0 10f
 .save v(outap) v(outan) v(outbp) v(outbn) v(valid) v(inp) v(inn)
 + v(xdut.phi1e_a) v(xdut.phi2_a) v(xdut.phi1e_b) v(xdut.phi2_b)
 
+* KLU solves the extracted kit cells' dense coupling about a fifth faster
+.options klu
+
 .control
-tran 50p 1400n 0 1n
+tran 50p 1200n 0 1n
 let vouta = v(outap) - v(outan)
 let voutb = v(outbp) - v(outbn)
 let vin = v(inp) - v(inn)

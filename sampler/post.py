@@ -278,13 +278,21 @@ def powerdown(folder, vdd, cases, netlist_files):
     """Supply current and floating nodes at the end of each power-down case.
 
     cases: (label, start, stop) windows over which the supply current is
-    averaged; node voltages are read at stop.
+    averaged; node voltages are read at stop. Both channels must have run
+    between the previous case and each window, so that every case powers
+    down a working sampler.
     """
     waves = load(folder / "powerdown.dat")
     nodes = load(folder / "nodes.dat")
     time = waves["time"]
     figures, names = {}, {}
+    previous = time[0]
     for label, start, stop in cases:
+        before = (nodes["time"] >= previous) & (nodes["time"] < start)
+        for name in RUN_NODES:
+            if not np.any(vector(nodes, name)[before] > vdd / 2):
+                raise WaveformError(f"{label}: {name} stays low before the power-down")
+        previous = stop
         figures[f"{label}_current_ua"] = 1e6 * mean_between(time, vector(waves, "isupply"), start, stop)
         voltages = {name: at(nodes["time"], values, stop)[0]
                     for name, values in nodes.items() if name != "time"}
@@ -342,9 +350,10 @@ WAKE_RAMP_CASES = (
     ("ramp_fast", 0.0, 1.3e-6, "vdd", ("a", "b")),
 )
 POWERDOWN_CASES = (
-    ("clock_running", 1.2e-6, 1.4e-6),
-    ("clock_stopped", 2.6e-6, 2.8e-6),
+    ("clock_running", 1.06e-6, 1.26e-6),
+    ("clock_stopped", 2.32e-6, 2.52e-6),
 )
+RUN_NODES = ("xdut.run_a", "xdut.run_b")
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

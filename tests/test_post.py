@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -11,8 +14,9 @@ VDD = 1.35
 def figures(capsys):
     values = {}
     for line in capsys.readouterr().out.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = float(value)
+        name, equals, value = line.partition(" = ")
+        if equals:
+            values[name] = float(value)
     return values
 
 
@@ -177,3 +181,70 @@ def test_sample40_figures_of_a_known_record(capsys, valid_at, first_is_a):
     assert result["power_mw"] == pytest.approx(1.35, rel=1e-6)
     assert result["hold_cm_error_mv"] == pytest.approx(1e3 * (VDD / 2 - 0.6), abs=1e-6)
     assert result["extra_phi1_a"] == 0 and result["extra_phi1_b"] == 0
+
+
+def write_waves(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9g}" for value in row) for row in rows) + "\n")
+
+
+POWERDOWN_CASES = (("first", 1.0e-6, 1.2e-6), ("second", 2.4e-6, 2.6e-6))
+
+
+def powerdown_files(folder, currents, floating_in, run_b=True):
+    """Two power-downs with the channels running before each."""
+    time = np.linspace(0, 2.6e-6, 2601)
+    current = np.where(time < 1.3e-6, currents[0], currents[1])
+    running = ((time > 0.2e-6) & (time < 0.4e-6)) | ((time > 1.5e-6) & (time < 1.8e-6))
+    vx = np.where((time > 1.3e-6) == (floating_in == "second"), 0.2, 0.0)
+    write_waves(folder / "powerdown.dat", {"time": time, "isupply": current})
+    write_waves(folder / "nodes.dat", {
+        "time": time, "xdut.run_a": np.where(running, VDD, 0.0),
+        "xdut.run_b": np.where(running & run_b, VDD, 0.0),
+        "xdut.xch_a.vxp": vx, "outap": np.zeros_like(time)})
+    netlist = folder / "cells.spice"
+    netlist.write_text(NETLIST)
+    return [netlist]
+
+
+@pytest.mark.parametrize("worse", ["first", "second"])
+def test_powerdown_reports_the_worse_case(capsys, tmp_path, worse):
+    currents = (2e-6, 0.5e-6) if worse == "first" else (0.5e-6, 2e-6)
+    files = powerdown_files(tmp_path, currents, worse)
+    post.powerdown(tmp_path, VDD, POWERDOWN_CASES, files)
+    result = figures(capsys)
+    assert result["current_ua"] == pytest.approx(2.0, rel=1e-6)
+    assert result[f"{worse}_current_ua"] == pytest.approx(2.0, rel=1e-6)
+    assert result["floating_nodes"] == 1
+    assert result[f"{worse}_floating_nodes"] == 1
+
+
+def test_powerdown_needs_both_channels_running(tmp_path):
+    files = powerdown_files(tmp_path, (1e-6, 1e-6), "first", run_b=False)
+    with pytest.raises(WaveformError):
+        post.powerdown(tmp_path, VDD, POWERDOWN_CASES, files)
+
+
+def test_powerdown_fails_without_the_node_list(tmp_path):
+    files = powerdown_files(tmp_path, (1e-6, 1e-6), "first")
+    (tmp_path / "nodes.dat").unlink()
+    with pytest.raises(WaveformError):
+        post.powerdown(tmp_path, VDD, POWERDOWN_CASES, files)
+
+
+def test_powerdown_cases_follow_the_deck():
+    deck = (Path(__file__).parents[1] / "benches" / "powerdown.sp").read_text()
+    points = re.search(r"^Ven en_src 0 PWL\(([^)]*)\)", deck, re.MULTILINE).group(1).split()
+    times = [float(value.rstrip("nu")) * (1e-9 if value.endswith("n") else 1e-6 if value.endswith("u") else 1)
+             for value in points[0::2]]
+    levels = points[1::2]
+    falls = [times[index - 1] for index in range(1, len(times)) if levels[index - 1] != "0" and levels[index] == "0"]
+    rises = [times[index - 1] for index in range(1, len(times)) if levels[index - 1] == "0" and levels[index] != "0"]
+    stop = float(re.search(r"^tran \S+ (\S+)u", deck, re.MULTILINE).group(1)) * 1e-6
+    assert len(falls) == len(post.POWERDOWN_CASES)
+    for (label, start, end), fall in zip(post.POWERDOWN_CASES, falls):
+        later_rises = [rise for rise in rises if rise > fall]
+        assert fall < start < end
+        assert end == pytest.approx(later_rises[0] if later_rises else stop, abs=1e-12), label
+        assert round(end / 20e-9) * 20e-9 == pytest.approx(end, abs=1e-12), label
