@@ -101,7 +101,7 @@ The supply current includes the buffer's share of the switched Vr load. At tt it
 
 ## phase_gen
 
-Each channel has its own phase_gen (kit sky130_fd_sc_hd cells only), which gates the buffered clock with the channel's sel and run. The track starts soon after the rising clock edge, so phi1e and phi1 stay high for more than 12.1 ns at every corner at 40 MHz. The interlock runs through phi2_n.
+Each channel has its own phase_gen (kit sky130_fd_sc_hd cells only), which gates the buffered clock with the channel's sel and run. The track starts soon after the rising clock edge, so phi1e and phi1 stay high for more than 12.0 ns at every corner at 40 MHz. The interlock runs through phi2_n.
 
 ### Operation
 
@@ -123,19 +123,21 @@ With run low, selrun, request_n and track_n stay high whatever clk does, so phi1
 
 ### Results
 
-Bench phases, `signoff sim signoff/sampler.toml phases --corner C`, schematic, on this cell:
+Bench phases, `signoff sim signoff/sampler.toml phases --corner C`, with phase_gen as a schematic and every kit cell from its extracted layout. The figure in brackets is the change from the same bench on the kit's plain SPICE of the cells (no junction areas, no cell wiring).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| nonoverlap_rise_ps | 498.9 | 1066.3 | 838.6 | 312.2 |
-| nonoverlap_early_ps | 341.0 | 690.7 | 583.0 | 209.5 |
-| nonoverlap_fall_ps | 461.5 | 1405.0 | 742.8 | 253.5 |
-| phi1e_lead_ps | 341.6 | 545.0 | 552.8 | 242.5 |
-| sample_delay_ps | 663.2 | 1433.4 | 1088.6 | 428.3 |
-| track_ns | 12.306 | 12.165 | 12.172 | 12.385 |
-| reset_ns | 12.490 | 12.334 | 12.469 | 12.525 |
+| nonoverlap_rise_ps | 592.4 (+93.5) | 1248.8 (+182.5) | 1002.8 (+164.2) | 367.1 (+54.9) |
+| nonoverlap_early_ps | 427.0 (+86.0) | 860.5 (+169.8) | 734.3 (+151.3) | 259.1 (+49.6) |
+| nonoverlap_fall_ps | 586.4 (+124.9) | 1664.8 (+259.8) | 953.3 (+210.5) | 328.5 (+75.0) |
+| phi1e_lead_ps | 357.4 (+15.8) | 594.0 (+49.0) | 583.2 (+30.4) | 251.6 (+9.1) |
+| sample_delay_ps | 778.2 (+115.0) | 1725.5 (+292.1) | 1285.4 (+196.8) | 493.8 (+65.5) |
+| track_ns | 12.262 (-0.044) | 12.140 (-0.025) | 12.091 (-0.081) | 12.357 (-0.028) |
+| reset_ns | 12.454 (-0.036) | 12.347 (+0.013) | 12.406 (-0.063) | 12.501 (-0.024) |
 | idle_edges | 0 | 0 | 0 | 0 |
 | idle_internal_edges | 0 | 0 | 0 | 0 |
-| current_ua | 17.39 | 15.80 | 16.02 | 19.03 |
+| current_ua | 19.08 (+1.69) | 17.42 (+1.62) | 17.64 (+1.63) | 20.79 (+1.77) |
 
-reset_ns is new in the bench (phi1 high), and phi1_copy joins the idle internal-edge count.
+The extracted views slow the edges by about a fifth, so the sampling delay and the non-overlaps grow, while the track and reset times lose less than 0.1 ns because the rising and falling paths slow together. The settle bench at ss_cold (`signoff sim signoff/sampler.toml settle --corner ss_cold`, the deck before it was shortened) read error_pct = 0.0088% with the extracted views against 0.0104% with the plain SPICE, with the reset memory at 0.0215% against 0.0212%.
+
+reset_ns is phi1 high, and phi1_copy is part of the idle internal-edge count.
