@@ -9,8 +9,8 @@ loop: OTA and CMFB loop gains of the channel in hold and in reset
 * on the driven side, so the network side misses about 0.1 pF a side, which
 * raises the feedback factor a little and errs towards less margin.
 
-.param vgnom={0.231*vdd} vrnom=0.33 vincm=0.25
-.param vhs={4/3*vgnom-2/3*(vrnom-vincm)} swing=0
+.param vgnom={0.185*vdd} vrnom=0.33 vincm=0.25
+.param vhs={2*vgnom-vrnom+vincm} swing=0
 
 .subckt probe vdd vss vr vg ib phi1 phi1e phi2 s1 injp injn outp outn cmc nvp nvn dp dn vhsp vhsn
 * inputs at their CM through the source and R
@@ -22,28 +22,28 @@ xrp inp vxp vss sky130_fd_pr__res_high_po w=2 l=11.1
 xrn inn vxn vss sky130_fd_pr__res_high_po w=2 l=11.1
 xs1p vxp s1 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad={0.29*24} as={0.29*24} pd={2*24.29} ps={2*24.29}
 xs1n vxn s1 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad={0.29*24} as={0.29*24} pd={2*24.29} ps={2*24.29}
-xc1p ap vxp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xc1n an vxn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xc1p vxp ap sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xc1n vxn an sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xsrp ap phi1e vr vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad={0.29*12} as={0.29*12} pd={2*12.29} ps={2*12.29}
 xsrn an phi1e vr vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad={0.29*12} as={0.29*12} pd={2*12.29} ps={2*12.29}
-xsap ap phi2 nvp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad={0.29*4} as={0.29*4} pd={2*4.29} ps={2*4.29}
-xsan an phi2 nvn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad={0.29*4} as={0.29*4} pd={2*4.29} ps={2*4.29}
-xc2p nvp bp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xc2n nvn bn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xsap ap phi2 nvp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={0.29*6} as={0.29*6} pd={2*6.29} ps={2*6.29}
+xsan an phi2 nvn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={0.29*6} as={0.29*6} pd={2*6.29} ps={2*6.29}
+xc2p bp nvp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xc2n bn nvn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xsbp1 bp phi1 nvn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad={0.29*3} as={0.29*3} pd={2*3.29} ps={2*3.29}
 xsbn1 bn phi1 nvp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad={0.29*3} as={0.29*3} pd={2*3.29} ps={2*3.29}
 xsbp2 bp phi2 vxn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={0.29*6} as={0.29*6} pd={2*6.29} ps={2*6.29}
 xsbn2 bn phi2 vxp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={0.29*6} as={0.29*6} pd={2*6.29} ps={2*6.29}
-xc3p nvp outp sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21
-xc3n nvn outn sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21
+xc3p nvp outp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xc3n nvn outn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xsop outp phi1 nvp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad={0.29*32} as={0.29*32} pd={2*32.29} ps={2*32.29}
 xson outn phi1 nvn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad={0.29*32} as={0.29*32} pd={2*32.29} ps={2*32.29}
-cw1 vxp vss 38f
-cw2 vxn vss 38f
-cw3 ap vss 8f
-cw4 an vss 8f
-cw5 bp vss 28f
-cw6 bn vss 28f
+cw1 vxp vss 30f
+cw2 vxn vss 30f
+cw3 ap vss 20f
+cw4 an vss 20f
+cw5 bp vss 20f
+cw6 bn vss 20f
 cw7 nvp vss 15f
 cw8 nvn vss 15f
 cw9 vbp vss 20f
@@ -54,7 +54,7 @@ xln outn vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
 * amplifier and CMFB on the driven side of the break
 xota vdd vss dn dp outp outn cmc vbp vdd vss sh_ota
-xcm vdd vss dp dn vg cmc cms vbp phi1e phi2 vdd vss sh_cmfb
+xcm vdd vss dp dn vg cmc cms vbp phi1 phi2 vdd vss sh_cmfb
 vib vbp ib 0
 
 * break
@@ -111,7 +111,7 @@ vgin gin 0 dc {vgnom} ac 0.5 180
 vgop goutp 0 {vgnom+vhs}
 vgon goutn 0 {vgnom+vhs}
 
-.nodeset v(xhd.xota.tail)=0.65 v(xgm.tail)=0.65 v(hdop)={vgnom+vhs} v(hdon)={vgnom+vhs} v(hdcmc)=0.7 v(hccmc)=0.7 v(rdcmc)=0.7 v(rccmc)=0.7 v(xhd.xota.da)=0.68 v(xhd.xota.db)=0.68 v(xrd.xota.da)=0.68 v(xrd.xota.db)=0.68 v(xhc.xota.da)=0.68 v(xrc.xota.da)=0.68 v(xhc.xota.db)=0.68 v(xrc.xota.db)=0.68 v(rdop)={vgnom} v(rdon)={vgnom} v(rcop)={vgnom} v(rcon)={vgnom} v(hddp)={vgnom} v(hddn)={vgnom} v(hcdp)={vgnom} v(hcdn)={vgnom}
+.nodeset v(xhd.xota.tail)=0.8 v(xgm.tail)=0.8 v(rdop)={vgnom} v(rdon)={vgnom} v(rcop)={vgnom} v(rcon)={vgnom} v(hddp)={vgnom} v(hddn)={vgnom} v(hcdp)={vgnom} v(hcdn)={vgnom}
 
 .control
 set num_threads=1
@@ -174,17 +174,60 @@ set r_furc = "$&furc"
 
 * hold gain over the output swing
 set r_gain_hold = 1e9
-foreach sw -0.2 -0.1 0 0.1 0.2
-  alterparam swing=$sw
-  reset
-  ac dec 20 1k 10g
-  let a = (v(hdop)-v(hdon))/(v(hddn)-v(hddp))
-  let adb = db(a)
-  meas ac ah find adb at=1k
-  echo "hold_gain_at_${sw}_v_db = $&ah"
-  if ah < $r_gain_hold
-    set r_gain_hold = "$&ah"
-  end
+
+alterparam swing=-0.2
+reset
+ac dec 20 1k 10g
+let a = (v(hdop)-v(hdon))/(v(hddn)-v(hddp))
+let adb = db(a)
+meas ac ah find adb at=1k
+echo "hold_gain_minus_0p2_v_db = $&ah"
+if ah < $r_gain_hold
+  set r_gain_hold = "$&ah"
+end
+
+alterparam swing=-0.1
+reset
+ac dec 20 1k 10g
+let a = (v(hdop)-v(hdon))/(v(hddn)-v(hddp))
+let adb = db(a)
+meas ac ah find adb at=1k
+echo "hold_gain_minus_0p1_v_db = $&ah"
+if ah < $r_gain_hold
+  set r_gain_hold = "$&ah"
+end
+
+alterparam swing=0
+reset
+ac dec 20 1k 10g
+let a = (v(hdop)-v(hdon))/(v(hddn)-v(hddp))
+let adb = db(a)
+meas ac ah find adb at=1k
+echo "hold_gain_zero_v_db = $&ah"
+if ah < $r_gain_hold
+  set r_gain_hold = "$&ah"
+end
+
+alterparam swing=0.1
+reset
+ac dec 20 1k 10g
+let a = (v(hdop)-v(hdon))/(v(hddn)-v(hddp))
+let adb = db(a)
+meas ac ah find adb at=1k
+echo "hold_gain_plus_0p1_v_db = $&ah"
+if ah < $r_gain_hold
+  set r_gain_hold = "$&ah"
+end
+
+alterparam swing=0.2
+reset
+ac dec 20 1k 10g
+let a = (v(hdop)-v(hdon))/(v(hddn)-v(hddp))
+let adb = db(a)
+meas ac ah find adb at=1k
+echo "hold_gain_plus_0p2_v_db = $&ah"
+if ah < $r_gain_hold
+  set r_gain_hold = "$&ah"
 end
 
 let pm_dm = min($r_pm_dm_h, $r_pm_dm_r)

@@ -149,8 +149,8 @@ xmb2n bias_ok ok2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 xmb2p bias_ok ok2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * vg ladder
-xrl2 vdda vg vss sky130_fd_pr__res_high_po w=1 l=138.8
-xrl1 vg vss vss sky130_fd_pr__res_high_po w=1 l=42.5
+xrl2 vdda vg vss sky130_fd_pr__res_high_po w=1 l=147.7
+xrl1 vg vss vss sky130_fd_pr__res_high_po w=1 l=33.6
 xmvgpd vg en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

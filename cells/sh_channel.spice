@@ -30,18 +30,16 @@ xs1p vxp s1 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad={0.29*24} as={0.2
 xs1n vxn s1 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad={0.29*24} as={0.29*24} pd={2*24.29} ps={2*24.29}
 
 * sampling capacitors and their switches
-* C1's bottom plate sits on vx, so the plate that joins the virtual ground in
-* hold carries little stray capacitance of its own.
-xc1p ap vxp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xc1n an vxn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xc1p vxp ap sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xc1n vxn an sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xsrp ap phi1e vrl vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad={0.29*12} as={0.29*12} pd={2*12.29} ps={2*12.29}
 xsrn an phi1e vrl vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad={0.29*12} as={0.29*12} pd={2*12.29} ps={2*12.29}
-xsap ap phi2 vgp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad={0.29*4} as={0.29*4} pd={2*4.29} ps={2*4.29}
-xsan an phi2 vgn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad={0.29*4} as={0.29*4} pd={2*4.29} ps={2*4.29}
+xsap ap phi2 vgp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={0.29*6} as={0.29*6} pd={2*6.29} ps={2*6.29}
+xsan an phi2 vgn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={0.29*6} as={0.29*6} pd={2*6.29} ps={2*6.29}
 
 * cross-coupled capacitors
-xc2p vgp bp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xc2n vgn bn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xc2p bp vgp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xc2n bn vgn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 * The reset-phase C2 switches are narrow on purpose: their resistance puts a
 * zero in the virtual-ground load and buys about 3 degrees at ff_hot.
 xsbp1 bp phi1 vgn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad={0.29*3} as={0.29*3} pd={2*3.29} ps={2*3.29}
@@ -49,26 +47,23 @@ xsbn1 bn phi1 vgp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad={0.29*3} as={0.2
 xsbp2 bp phi2 vxn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={0.29*6} as={0.29*6} pd={2*6.29} ps={2*6.29}
 xsbn2 bn phi2 vxp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={0.29*6} as={0.29*6} pd={2*6.29} ps={2*6.29}
 
-* hold capacitors, 0.75 pF, and reset switches
-* C3 = 1.5 C1 gives a held value of 2/3 of the input, which keeps the outputs
-* 0.13 V from mid-supply at full scale and lets Vg sit at 0.231 vdd, where the
-* OTA's NMOS sinks stay in saturation at the reset level.
-xc3p vgp outp sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21
-xc3n vgn outn sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21
+* hold capacitors and reset switches
+xc3p vgp outp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xc3n vgn outn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xsop outp phi1 vgp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad={0.29*32} as={0.29*32} pd={2*32.29} ps={2*32.29}
 xson outn phi1 vgn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad={0.29*32} as={0.29*32} pd={2*32.29} ps={2*32.29}
 
 * amplifier; vgp is the inverting input for outp
 xota vdd vss vgn vgp outp outn cmc vbp run runb sh_ota
-xcm vdd vss vgp vgn vgl cmc cms vbp phi1e phi2 run runb sh_cmfb
+xcm vdd vss vgp vgn vgl cmc cms vbp phi1 phi2 run runb sh_cmfb
 
 * wiring and MIM bottom plates
-cw1 vxp vss 38f
-cw2 vxn vss 38f
-cw3 ap vss 8f
-cw4 an vss 8f
-cw5 bp vss 28f
-cw6 bn vss 28f
+cw1 vxp vss 30f
+cw2 vxn vss 30f
+cw3 ap vss 20f
+cw4 an vss 20f
+cw5 bp vss 20f
+cw6 bn vss 20f
 cw7 vgp vss 15f
 cw8 vgn vss 15f
 cw9 vrl vss 30f

@@ -1,11 +1,9 @@
 * sh_cmfb: switched-capacitor CMFB on the virtual grounds
 
 * cms follows the virtual-ground CM through csp/csn. The refresh capacitors are
-* emptied against vgref in hold and laid across the sense capacitors during
-* the early track phase, which walks the sense charge to zero without a DC
-* path on the virtual grounds. They leave the virtual grounds on phi1e, while
-* the reset still drives them, so no refresh charge reaches a held value.
-.subckt sh_cmfb vdd vss vgp vgn vgref cmc cms vbp phi1e phi2 en enb
+* emptied against vgref in reset and laid across the sense capacitors in hold,
+* which walks the sense charge to zero without a DC path on the virtual grounds.
+.subckt sh_cmfb vdd vss vgp vgn vgref cmc cms vbp phi1 phi2 en enb
 
 * sense capacitors, about 50 fF
 xcsp vgp cms sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -14,14 +12,14 @@ xcsn vgn cms sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 * refresh capacitors
 xcrp rpl rpr sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcrn rnl rnr sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xr1 rpl phi2 vgref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xr2 rpr phi2 vgref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xr3 rnl phi2 vgref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xr4 rnr phi2 vgref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xr5 rpl phi1e vgp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xr6 rpr phi1e cms vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xr7 rnl phi1e vgn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xr8 rnr phi1e cms vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr1 rpl phi1 vgref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr2 rpr phi1 vgref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr3 rnl phi1 vgref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr4 rnr phi1 vgref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr5 rpl phi2 vgp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr6 rpr phi2 cms vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr7 rnl phi2 vgn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr8 rnr phi2 cms vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * error amplifier, 26 uA tail
 * The reference side drains into a flipped voltage follower (xm1, xmc), which

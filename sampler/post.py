@@ -325,7 +325,6 @@ def main(argv):
         "offset": offset,
         "wake": lambda waves, vdd: wake(waves, vdd, WAKE_CASES),
         "wake_ramp": lambda waves, vdd: wake(waves, vdd, WAKE_RAMP_CASES),
-        "wake_slow": lambda waves, vdd: wake(waves, vdd, WAKE_SLOW_CASES),
     }
     if bench not in handlers and bench != "powerdown":
         print(f"unknown bench {bench!r}", file=sys.stderr)
@@ -345,9 +344,7 @@ def main(argv):
 FEEDTHROUGH_FREQUENCY = 9e6
 WAKE_CASES = (
     ("en", 0.0, 1.0e-6, "en", ("a", "b")),
-)
-WAKE_SLOW_CASES = (
-    ("ramp_slow", 0.0, 10.9e-6, "vdd", ("a",)),
+    ("ramp_slow", 1.05e-6, 11.3e-6, "vdd", ("a",)),
 )
 WAKE_RAMP_CASES = (
     ("ramp_fast", 0.0, 1.3e-6, "vdd", ("a", "b")),
