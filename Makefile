@@ -9,6 +9,7 @@ all: sim
 
 include rtl/rules.mk
 include flow/rules.mk
+include layout/rules.mk
 
 # Python packages that the measurements, the model and the tests import
 setup: build/setup.stamp
@@ -26,7 +27,7 @@ sim: setup build/rtl/controller.vvp
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup build/rtl/controller.vvp
+signoff: setup build/rtl/controller.vvp layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit $$?; \

@@ -1,23 +1,31 @@
-channel: one sample-and-hold channel at 40 MS/s, full-scale step
+* channel: one sample-and-hold channel alone at 40 MS/s, full-scale step
 
-* supplies and bias; each channel has its own ammeter
 vsup vdd 0 {vdd}
-vch1 vdd vdd1 0
-vch2 vdd vdd2 0
-xbias vdd 0 vdd ib1 ib2 vr vg bias_ok bias_gen
+vch vdd vdd1 0
 
-* full-scale differential step at 110 ns into the first channel and a 9 MHz
-* full-scale sine into the second, 100 Ohm per side
+* bias and references as bias_gen gives them
+* ib: a 20 uA sink of high output impedance. vr: 0.33 V behind the buffer's
+* output impedance (150 ohm at low frequency, a peak near 1.1 kohm at 8 MHz
+* with the 8 pF on the pin). vg: the Thevenin equivalent of the 60 kohm
+* ladder at 0.185 vdd, with 1.8 pF on the pin.
+iib ib 0 20u
+rib ib 0 10meg
+vrsrc vrs 0 0.33
+rvr1 vrs vrm 150
+lvr vrm vr 42u
+rvr2 vrm vr 940
+cvr vr 0 8p
+vgsrc vgs 0 {0.185*vdd}
+rvg vgs vg 9.05k
+cvg vg 0 1.8p
+
+* full-scale differential step at 110 ns, 100 ohm per side
 vinp sp 0 pwl(0 0.05 110n 0.05 110.1n 0.45)
 vinn sn 0 pwl(0 0.45 110n 0.45 110.1n 0.05)
 rsp sp inp 100
 rsn sn inn 100
-vsinp wp 0 sin(0.25 0.2 9meg 0 0 0)
-vsinn wn 0 sin(0.25 -0.2 9meg 0 0 0)
-rwp wp winp 100
-rwn wn winn 100
 
-* phases, 100 ps edges through 50 Ohm; the clock stops in the hold that
+* phases, 100 ps edges through 50 ohm; the clock stops in the hold that
 * starts at 332.4 ns, which gives the settled value of the same channel
 vp1 dp1 0 pwl(0 {vdd} 32n {vdd} 32.1n 0 70n 0 70.1n {vdd} 82n {vdd} 82.1n 0 120n 0 120.1n {vdd} 132n {vdd} 132.1n 0 170n 0 170.1n {vdd} 182n {vdd} 182.1n 0 220n 0 220.1n {vdd} 232n {vdd} 232.1n 0 270n 0 270.1n {vdd} 282n {vdd} 282.1n 0 320n 0 320.1n {vdd} 332n {vdd} 332.1n 0)
 vp1e dp1e 0 pwl(0 {vdd} 31.8n {vdd} 31.9n 0 70n 0 70.1n {vdd} 81.8n {vdd} 81.9n 0 120n 0 120.1n {vdd} 131.8n {vdd} 131.9n 0 170n 0 170.1n {vdd} 181.8n {vdd} 181.9n 0 220n 0 220.1n {vdd} 231.8n {vdd} 231.9n 0 270n 0 270.1n {vdd} 281.8n {vdd} 281.9n 0 320n 0 320.1n {vdd} 331.8n {vdd} 331.9n 0)
@@ -30,25 +38,20 @@ rs1 ds1 s1 50
 vrun drun 0 pwl(0 0 2n 0 2.1n {vdd})
 rrun drun run 50
 
-xdut vdd1 0 inp inn outp outn vr vg ib1 phi1 phi1e phi2 s1 run sh_channel
-xsin vdd2 0 winp winn woutp woutn vr vg ib2 phi1 phi1e phi2 s1 run sh_channel
+xdut vdd1 0 inp inn outp outn vr vg ib phi1 phi1e phi2 s1 run sh_channel
 
-* next-stage loads
+* next-stage load
 xlp outp 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xln outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xlwp woutp 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xlwn woutn 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(woutp) v(woutn) v(winp) v(winn) i(vch1) i(vch2) v(vr) v(vg) v(ib1)
+save v(outp) v(outn) i(vch) v(vr) v(vg) v(ib)
 tran 0.05n 600n
 let vd = v(outp)-v(outn)
 let vc = (v(outp)+v(outn))/2
-let wd = v(woutp)-v(woutn)
-let wi = v(winp)-v(winn)
 
-* step: first held value after the step against the settled held value
+* first held value after the step against the settled held value
 meas tran rst1 find vd at=131.7n
 meas tran hld1 find vd at=169.4n
 meas tran rst2 find vd at=331.7n
@@ -66,37 +69,16 @@ echo "settling_error_pct = $&err"
 echo "hold_cm_v = $&hcm"
 echo "reset_cm_v = $&rcm"
 
-* sine: held values against the input at the sampling instants
-let worst = 0
-foreach k 1 2 3 4 5
-  let ts = 20n+50n*$k+11.85n
-  let tr = 20n+50n*$k+11.7n
-  let th = 20n+50n*$k+49.4n
-  meas tran sin_in find wi at=$&ts
-  meas tran sin_r find wd at=$&tr
-  meas tran sin_h find wd at=$&th
-  let held = 1000*(sin_h-sin_r)
-  let want = 1000*sin_in
-  echo "sine_held_mv_$k = $&held"
-  echo "sine_input_mv_$k = $&want"
-  if abs(held-want) > worst
-    let worst = abs(held-want)
-  end
-end
-echo "sine_worst_error_mv = $&worst"
-
-* supply current per channel and references
-meas tran i1 avg i(vch1) from=70n to=320n
-meas tran i2 avg i(vch2) from=70n to=320n
+* supply current and references
+meas tran ich avg i(vch) from=70n to=320n
 meas tran vrm avg v(vr) from=70n to=320n
 meas tran vgm avg v(vg) from=70n to=320n
-meas tran vib avg v(ib1) from=70n to=320n
-let channel_ua = 1e6*i1
-let channel2_ua = 1e6*i2
+meas tran vib avg v(ib) from=70n to=320n
+let channel_ua = 1e6*ich
 echo "channel_current_ua = $&channel_ua"
-echo "channel_sine_current_ua = $&channel2_ua"
 echo "vr_v = $&vrm"
 echo "vg_v = $&vgm"
 echo "ib_pin_v = $&vib"
+rusage time
 .endc
 .end

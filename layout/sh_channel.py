@@ -146,21 +146,28 @@ PORTS = "vdd vss inp inn outp outn vr vg ib phi1 phi1e phi2 s1 run"
 XOTA = "vdd vss vgn vgp outp outn cmc vbp run runb"
 XCM = "vdd vss vgp vgn vgl cmc cms vbp phi1 phi2 run runb"
 
-# Placement: rows of blocks from the bottom up. A block is its devices, the
-# finger order (letters A, B for the devices) and the finger width.
+# Placement: rows of blocks from the bottom up, each with an optional left
+# edge. A block is its devices, the finger order (letters A, B for the
+# devices) and the finger width.
 ROWS = [
-    ("n", [
-        ("xcm.xr1", "", 0.42), ("xcm.xr2", "", 0.42), ("xcm.xr3", "", 0.42), ("xcm.xr4", "", 0.42),
-        ("xcm.xr5", "", 0.42), ("xcm.xr6", "", 0.42), ("xcm.xr7", "", 0.42), ("xcm.xr8", "", 0.42),
-        ("xcm.xm1", "", 1), ("xcm.xmc", "", 4), ("xcm.xm2", "", 2), ("xcm.xf2", "", 1), ("xcm.xx2", "", 0.5),
-        ("xcm.xz1", "", 0.42), ("xcm.xz2", "", 0.42), ("xcm.xz3", "", 0.42), ("xcm.xz4", "", 0.42),
-        ("xcm.xz6", "", 0.42), ("xcm.xz5", "", 0.42),
-        ("xiv1", "", 0.42), ("xibn", "", 4), ("xibd", "", 0.42),
-        ("xvr1", "", 5), ("xvr2", "", 1), ("xvg1", "", 2), ("xvg2", "", 1),
+    ("p", [("xota.xip xota.xin", "ABBA" * 8, 5)]),
+    ("p", [
+        ("xota.xt", "", 6), ("xiv2", "", 1), ("xibp", "", 4),
+    ]),
+    ("p", [
+        ("xota.xup xota.xun", "ABBA" * 9, 6), ("xota.xia xota.xib", "ABBA" * 4, 4), ("xota.xbd", "", 6),
+        ("xota.xbn1", "", 4), ("xota.xbc1", "", 4), ("xota.xbp2", "", 1),
+        ("xota.xzu1", "", 1), ("xota.xzu2", "", 1), ("xota.xzu3", "", 1), ("xota.xzu4", "", 1),
+        ("xota.xzu5", "", 1), ("xota.xzu6", "", 1), ("xota.xzu7", "", 1), ("xota.xzu8", "", 1),
+    ]),
+    ("p", [
+        ("xota.xqp", "", 5), ("xota.xha", "", 5), ("xota.xpa xota.xpb", "ABBA" * 9, 4.5),
+        ("xota.xhb", "", 5), ("xota.xqn", "", 5),
     ]),
     ("n", [
-        ("xsop", "", 4), ("xsbp1", "", 3), ("xsbp2", "", 3), ("xsap", "", 3), ("xsrp", "", 6), ("xs1p", "", 6),
-        ("xs1n", "", 6), ("xsrn", "", 6), ("xsan", "", 3), ("xsbn2", "", 3), ("xsbn1", "", 3), ("xson", "", 4),
+        ("xota.xga", "", 4.5), ("xota.xca", "", 5), ("xota.xda xota.xdb", "ABBA", 5),
+        ("xota.xka xota.xkb", "ABBA", 2), ("xota.xfa xota.xfb", "ABBA" * 5, 2.25),
+        ("xota.xcb", "", 5), ("xota.xgb", "", 4.5),
     ]),
     ("n", [
         ("xota.xkp", "", 6), ("xota.xsp xota.xsn", "ABBA" * 2, 5), ("xota.xcp xota.xcn", "ABBA" * 2, 3),
@@ -171,27 +178,24 @@ ROWS = [
         ("xota.xzd13", "", 0.42), ("xota.xzd6", "", 0.42), ("xota.xzd7", "", 0.42), ("xota.xzd8", "", 1),
         ("xota.xzd9", "", 1),
     ]),
-    ("n", [
-        ("xota.xga", "", 4.5), ("xota.xca", "", 5), ("xota.xda xota.xdb", "ABBA", 5),
-        ("xota.xka xota.xkb", "ABBA", 2), ("xota.xfa xota.xfb", "ABBA" * 5, 2.25),
-        ("xota.xcb", "", 5), ("xota.xgb", "", 4.5),
-    ]),
-    ("p", [
-        ("xota.xqp", "", 5), ("xota.xha", "", 5), ("xota.xpa xota.xpb", "ABBA" * 9, 4.5),
-        ("xota.xhb", "", 5), ("xota.xqn", "", 5),
-    ]),
-    ("p", [
-        ("xota.xup xota.xun", "ABBA" * 9, 6), ("xota.xia xota.xib", "ABBA" * 4, 4), ("xota.xbd", "", 6),
-        ("xota.xbn1", "", 4), ("xota.xbc1", "", 4), ("xota.xbp2", "", 1),
-        ("xota.xzu1", "", 1), ("xota.xzu2", "", 1), ("xota.xzu3", "", 1), ("xota.xzu4", "", 1),
-        ("xota.xzu5", "", 1), ("xota.xzu6", "", 1), ("xota.xzu7", "", 1), ("xota.xzu8", "", 1),
-    ]),
-    ("p", [
-        ("xota.xt", "", 6), ("xcm.xt", "", 4), ("xcm.xs xcm.xr", "ABBA", 4), ("xcm.xmb", "", 4),
-        ("xcm.xf1", "", 4), ("xcm.xx1", "", 4), ("xiv2", "", 1), ("xibp", "", 4),
-    ]),
-    ("p", [("xota.xip xota.xin", "ABBA" * 8, 5)]),
     ("r", ["xrp", "xrn"]),
+    ("n", [
+        ("xsop", "", 4), ("xsbp1", "", 3), ("xsbp2", "", 3), ("xsap", "", 3), ("xsrp", "", 6), ("xs1p", "", 6),
+        ("xs1n", "", 6), ("xsrn", "", 6), ("xsan", "", 3), ("xsbn2", "", 3), ("xsbn1", "", 3), ("xson", "", 4),
+    ]),
+    ("n", [
+        ("xcm.xr1", "", 0.42), ("xcm.xr2", "", 0.42), ("xcm.xr3", "", 0.42), ("xcm.xr4", "", 0.42),
+        ("xcm.xr5", "", 0.42), ("xcm.xr6", "", 0.42), ("xcm.xr7", "", 0.42), ("xcm.xr8", "", 0.42),
+        ("xcm.xm1", "", 1), ("xcm.xmc", "", 4), ("xcm.xm2", "", 2), ("xcm.xf2", "", 1), ("xcm.xx2", "", 0.5),
+        ("xcm.xz1", "", 0.42), ("xcm.xz2", "", 0.42), ("xcm.xz3", "", 0.42), ("xcm.xz4", "", 0.42),
+        ("xcm.xz6", "", 0.42), ("xcm.xz5", "", 0.42),
+        ("xiv1", "", 0.42), ("xibn", "", 4), ("xibd", "", 0.42),
+        ("xvr1", "", 5), ("xvr2", "", 1), ("xvg1", "", 2), ("xvg2", "", 1),
+    ]),
+    ("p", [
+        ("xcm.xt", "", 4), ("xcm.xs xcm.xr", "ABBA", 4), ("xcm.xmb", "", 4), ("xcm.xf1", "", 4),
+        ("xcm.xx1", "", 4),
+    ], 60),
 ]
 # Capacitor array, columns from the left, units from the bottom; "d" is a dummy
 ARRAY = [
@@ -211,8 +215,8 @@ LAYERS = {
     "polyres": (66, 13), "met4_label": (71, 5), "met4_pin": (71, 16), "boundary": (235, 4),
 }
 GRID = 0.005
-TRACK = 0.7
-TRUNK = 0.8
+TRACK = 0.9
+TRUNK = 1.6
 
 
 def snap(value):
@@ -482,8 +486,8 @@ def main(path):
     right_max = 0.0
 
     # transistor and resistor rows, each with a channel above
-    for row_index, (kind, blocks) in enumerate(ROWS):
-        x = 1.2
+    for row_index, (kind, blocks, *start) in enumerate(ROWS):
+        x = start[0] if start else 1.2
         row_top = 0.0
         stubs = []
         if kind == "r":
@@ -512,7 +516,8 @@ def main(path):
         right_max = max(right_max, right)
         if kind != "r":
             tallest = max(finger for _, _, finger in blocks)
-            art.box("nsdm" if kind == "n" else "psdm", 1.2, y + 1.775, right, y + 2.025 + tallest)
+            art.box("nsdm" if kind == "n" else "psdm", start[0] if start else 1.2, y + 1.775,
+                    right, y + 2.025 + tallest)
 
         # body tap along the bottom of the row
         art.box("tap", 0.3, y + 0.1, right, y + 0.51)
@@ -592,7 +597,26 @@ def main(path):
     for net in ports:
         if net not in seen:
             sys.exit(f"port {net} has no connection")
-    trunk_x = {net: -0.6 - TRUNK * index for index, net in enumerate(trunk_nets)}
+    # Each trunk sits near the middle of its own stubs, on the first free slot,
+    # which keeps the long vertical wires short and apart.
+    spans = {}
+    for index, (stubs, tracks) in enumerate(channels):
+        for sx, sy, net in stubs:
+            if net in trunk_nets:
+                xs, ys = spans.setdefault(net, ([], []))
+                xs.append(sx)
+                ys.append(tracks[net])
+    trunk_x, taken = {}, []
+    for net in sorted(trunk_nets, key=lambda net: -(max(spans[net][1]) - min(spans[net][1]))):
+        xs, ys = spans[net]
+        low, high = min(ys) - 1.0, max(ys) + 1.0
+        want = round(sorted(xs)[len(xs) // 2] / TRUNK) * TRUNK
+        for step in range(2000):
+            slot = want + TRUNK * ((step + 1) // 2) * (1 if step % 2 else -1)
+            if all(abs(slot - x) >= TRUNK - 1e-6 or high < y1 or low > y2 for x, y1, y2 in taken):
+                break
+        trunk_x[net] = slot
+        taken.append((slot, low, high))
     trunk_span = {}
     for stubs, tracks in channels:
         extent = {}
@@ -605,10 +629,11 @@ def main(path):
         for net, (low, high) in extent.items():
             ty = tracks[net]
             if net in trunk_x:
-                low = trunk_x[net]
-                art.via3(low, ty)
+                low, high = min(low, trunk_x[net]), max(high, trunk_x[net])
+                art.via3(trunk_x[net], ty)
                 span = trunk_span.get(net, (ty, ty))
                 trunk_span[net] = (min(span[0], ty), max(span[1], ty))
+            high = max(high, low + 0.4)
             art.box("met3", low - 0.2, ty - 0.2, high + 0.2, ty + 0.2)
     for net, (low, high) in trunk_span.items():
         xt = trunk_x[net]
@@ -618,8 +643,8 @@ def main(path):
             art.label(net, xt, high)
 
     art.layout.write(path)
-    left = min(trunk_x.values()) - 0.4
-    print(f"sh_channel: {right_max - left:.1f} x {top - 0.0:.1f} um")
+    left = min(0.0, min(trunk_x.values()) - 0.4)
+    print(f"sh_channel: {right_max - left:.1f} x {top:.1f} um")
 
 
 if __name__ == "__main__":
