@@ -34,3 +34,18 @@ Each p and n pair lies point-symmetric about the centre of the array. The OTA's 
 ## Following the schematic
 
 Device sizes are in the tables at the top of the script (OTA, CMFB and CHANNEL, in the cells' own net names), and the placement is in ROWS. A finger width that does not divide a device's width stops the script, as does a device that no row places. After any change to a cell, run `signoff extract signoff/channel.toml sh_channel` (a few seconds) for LVS, then `signoff run signoff/channel.toml`.
+
+## Results
+
+The cell is 130.1 by 295.6 um (38,066 um² by signoff's count) and carries 2,423 fF of extracted wiring. DRC (KLayout and Magic) and LVS (117 devices, 14 ports) pass, and LVS catches the planted fault tests/faults/bus_stair_short.patch. The figures below come from `signoff run signoff/channel.toml`, bench channel, on the extracted netlist (capacitance only):
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| settling_error_pct (limit ±0.1) | -0.076 | -0.212 | -0.160 | 0.001 |
+| held_final_mv | 395.2 | 388.1 | 385.0 | 398.6 |
+| hold_cm_v | 0.415 | 0.349 | 0.376 | 0.614 |
+| reset_cm_v | 0.185 | 0.151 | 0.173 | 0.267 |
+| channel_current_ua | 874 | 801 | 854 | 984 |
+| CPU time (s) | 41.3 | 43.7 | 43.7 | 45.0 |
+
+On the schematic the same bench reads 0.0009% and a hold common mode of 0.609 V at tt (`signoff sim signoff/channel.toml channel --corner tt --schematic`). The drawn channel misses the row at both slow corners because the wiring on the CMFB's nodes moves the common mode (doc/failures/sh-channel-layout-wiring.md).
