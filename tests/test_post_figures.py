@@ -197,6 +197,11 @@ def powerdown_folder(tmp_path, currents, floating):
                 level[np.abs(time - stop) < 0.05e-6] = 0.3
         nodes[f"xdut.xch_a.n{number}"] = level
     nodes["xdut.xch_a.xs1.internal"] = np.full_like(time, 0.6)
+    run = np.full_like(time, VDD)
+    for _, start, stop in POWERDOWN_CASES:
+        run[(time >= start - 0.1e-6) & (time <= stop)] = 0.0
+    nodes["xdut.run_a"] = run
+    nodes["xdut.run_b"] = run
     write_wrdata(tmp_path / "nodes.dat", nodes)
     netlist = tmp_path / "cells.spice"
     netlist.write_text(POWERDOWN_NETLIST)
