@@ -39,6 +39,11 @@ def held_values(time, vdiff, phi1e, phi2, level):
     return np.array(instants), np.array(ends), np.array(values)
 
 
+def reset_levels(time, vdiff, instants):
+    """Output at the end of each reset, just before the sampling instant."""
+    return at(time, vdiff, np.asarray(instants) - HOLD_MARGIN)
+
+
 def held_at(time, vdiff, instant, end):
     """Held value of the sample taken at instant, read just before end."""
     reset_level, held = at(time, vdiff, [instant - HOLD_MARGIN, end - HOLD_MARGIN])

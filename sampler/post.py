@@ -205,18 +205,26 @@ def feedthrough(waves, vdd, frequency):
 
 
 def offset(waves, vdd):
-    """Held-value difference of A and B at zero input, mean of their last holds."""
+    """Held-value difference of A and B at zero input, mean of their last holds.
+
+    Each channel's reset level (its output at the end of reset, which carries
+    the OTA offset) is printed too, so that the share of the offset that
+    reaches the held value can be read across mismatch samples.
+    """
     level = vdd / 2
-    held = {}
+    held, reset = {}, {}
     for name in ("a", "b"):
-        values = channel(waves, name, level)[2]
+        instants, _, values = channel(waves, name, level)
         if values.size < 3:
             raise WaveformError(f"channel {name} held {values.size} samples, 3 needed")
         held[name] = values[-2:].mean()
+        reset[name] = measure.reset_levels(waves["time"], vector(waves, f"vout{name}"), instants[-2:]).mean()
     report({
         "difference_mv": 1e3 * (held["a"] - held["b"]),
         "held_a_mv": 1e3 * held["a"],
         "held_b_mv": 1e3 * held["b"],
+        "reset_a_mv": 1e3 * reset["a"],
+        "reset_b_mv": 1e3 * reset["b"],
     })
 
 

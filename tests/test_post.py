@@ -53,13 +53,13 @@ def sample_clock(time):
     return np.where(np.mod(time + 1e-9, 25e-9) < 12.5e-9, VDD, 0.0)
 
 
-def sampled(time, held_by_sample, delay):
+def sampled(time, held_by_sample, delay, reset=0.001):
     """vdiff, phi1e and phi2 of one channel sampling every 50 ns."""
     position = np.mod(time - delay, 50e-9)
     index = ((time - delay) // 50e-9).astype(int).clip(0, len(held_by_sample) - 1)
     phi1e = np.where(position < 12e-9, VDD, 0.0)
     phi2 = np.where((position > 12.4e-9) & (position < 49.6e-9), VDD, 0.0)
-    vdiff = np.where(position < 12e-9, 0.001, 0.001 + np.asarray(held_by_sample)[index])
+    vdiff = np.where(position < 12e-9, reset, reset + np.asarray(held_by_sample)[index])
     return vdiff, phi1e, phi2
 
 
@@ -72,6 +72,20 @@ def test_offset_is_a_minus_b(capsys, sign):
              "voutb": b[0], "phi1e_b": b[1], "phi2_b": b[2]}
     post.offset(waves, VDD)
     assert figures(capsys)["difference_mv"] == pytest.approx(sign * 2.0, abs=1e-6)
+
+
+def test_offset_reports_each_reset_level(capsys):
+    time = np.linspace(0, 500e-9, 50001)
+    a = sampled(time, [0.0005] * 10, 0.0, reset=0.004)
+    b = sampled(time, [-0.0002] * 10, 25e-9, reset=-0.003)
+    waves = {"time": time, "vouta": a[0], "phi1e_a": a[1], "phi2_a": a[2],
+             "voutb": b[0], "phi1e_b": b[1], "phi2_b": b[2]}
+    post.offset(waves, VDD)
+    result = figures(capsys)
+    assert result["reset_a_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert result["reset_b_mv"] == pytest.approx(-3.0, abs=1e-6)
+    assert result["held_a_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert result["held_b_mv"] == pytest.approx(-0.2, abs=1e-6)
 
 
 @pytest.mark.parametrize("late", ["a", "b"])

@@ -7,7 +7,7 @@
 * output CM. vbp is the diode that takes the 20 uA reference. en high runs
 * the OTA, enb is its complement.
 .subckt sh_ota vdd vss inp inn outp outn cmc vbp en enb
-.param bmir=4 wpair=240 lpair=0.35 wmir=20 lmir=0.5 wcm=20 lcm=1 wsrc=680 lsrc=2 srcratio=15 wcasp=680 lcasp=1 wcasn=200 lcasn=0.3 wcomp=26 lrpc=60 lrnc=34 lrno=30
+.param bmir=4 wpair=240 lpair=0.35 wmir=20 lmir=0.5 wcm=30 lcm=1 wsrc=680 lsrc=2 srcratio=15 wcasp=680 lcasp=1 wcasn=400 lcasn=0.5 wcomp=17 lrpc=60 lrnc=34 lrno=30
 
 * bias diode, 20 uA
 xbd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad={0.29*24} as={0.29*24} pd={2*24.29} ps={2*24.29}
@@ -27,7 +27,7 @@ xbc1 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad={0.29*24} as={0.29
 xbc2 vbnc vbnc nc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad={0.29*20} as={0.29*20} pd={2*20.29} ps={2*20.29}
 xrnc nc vss vss sky130_fd_pr__res_high_po w=1 l={lrnc}
 xbo1 vbno vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad={0.29*24} as={0.29*24} pd={2*24.29} ps={2*24.29}
-xbo2 vbno vbno no vss sky130_fd_pr__nfet_01v8_lvt w={wcasn/20} l={lcasn} ad={0.29*wcasn/20} as={0.29*wcasn/20} pd={2*(wcasn/20+0.29)} ps={2*(wcasn/20+0.29)}
+xbo2 vbno vbno no vss sky130_fd_pr__nfet_01v8 w={wcasn/20} l={lcasn} ad={0.29*wcasn/20} as={0.29*wcasn/20} pd={2*(wcasn/20+0.29)} ps={2*(wcasn/20+0.29)}
 xrno no vss vss sky130_fd_pr__res_high_po w=1 l={lrno}
 
 * tail, 120 uA, and input pair
@@ -64,8 +64,8 @@ xsp sp da vss vss sky130_fd_pr__nfet_01v8 w={bmir*wmir} l={lmir} ad={0.29*bmir*w
 xsn sn db vss vss sky130_fd_pr__nfet_01v8 w={bmir*wmir} l={lmir} ad={0.29*bmir*wmir} as={0.29*bmir*wmir} pd={2*(bmir*wmir+0.29)} ps={2*(bmir*wmir+0.29)}
 xcp sp cmc vss vss sky130_fd_pr__nfet_01v8 w={wcm} l={lcm} ad={0.29*wcm} as={0.29*wcm} pd={2*(wcm+0.29)} ps={2*(wcm+0.29)}
 xcn sn cmc vss vss sky130_fd_pr__nfet_01v8 w={wcm} l={lcm} ad={0.29*wcm} as={0.29*wcm} pd={2*(wcm+0.29)} ps={2*(wcm+0.29)}
-xkp outp vbno sp vss sky130_fd_pr__nfet_01v8_lvt w={wcasn} l={lcasn} ad={0.29*wcasn} as={0.29*wcasn} pd={2*(wcasn+0.29)} ps={2*(wcasn+0.29)}
-xkn outn vbno sn vss sky130_fd_pr__nfet_01v8_lvt w={wcasn} l={lcasn} ad={0.29*wcasn} as={0.29*wcasn} pd={2*(wcasn+0.29)} ps={2*(wcasn+0.29)}
+xkp outp vbno sp vss sky130_fd_pr__nfet_01v8 w={wcasn} l={lcasn} ad={0.29*wcasn} as={0.29*wcasn} pd={2*(wcasn+0.29)} ps={2*(wcasn+0.29)}
+xkn outn vbno sn vss sky130_fd_pr__nfet_01v8 w={wcasn} l={lcasn} ad={0.29*wcasn} as={0.29*wcasn} pd={2*(wcasn+0.29)} ps={2*(wcasn+0.29)}
 
 * output sources
 xup up vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wsrc} l={lsrc} ad={0.29*wsrc} as={0.29*wsrc} pd={2*(wsrc+0.29)} ps={2*(wsrc+0.29)}
