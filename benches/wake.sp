@@ -36,7 +36,7 @@ Cvalid valid 0 10f
 .options klu
 
 .control
-tran 50p 11.3u 0 5n
+tran 50p 12.2u 0 5n
 let vouta = v(outap) - v(outan)
 let voutb = v(outbp) - v(outbn)
 let phi1e_a = v(xdut.phi1e_a)

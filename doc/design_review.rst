@@ -3,11 +3,13 @@ Design review
 
 Rows DR1 to DR13 are the faults that the design review of the plan found by
 reading and hand calculation before any circuit was drawn. Rows R1 to R4 are
-the cases of a second reading of the plan against the specification. Each
-row gives the failing case, how bad it is, what the design does about it,
-and the run that shows the fix. The last column says what that run shows
-today. Figures come from the sign-off run named in the README's results
-table (schematic, no layout yet) unless the row says otherwise.
+the cases of a second reading of the plan against the specification, and
+RV1 to RV10 those of the review of the first whole circuit. Each row gives
+the failing case, how bad it is, what the design does about it, and the run
+that shows the fix. The last column says what that run shows today. Figures
+come from the clean-clone CI run named in the README's results table (every
+block a schematic in signoff/sampler.toml, the kit cells from their extracted
+layouts) unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +33,7 @@ table (schematic, no layout yet) unless the row says otherwise.
        after a full-scale step with the same channel's fifth sample, held
        with the clock stopped until it no longer moves.
      - settle at every corner (row settling), sample40 at every corner.
-       Today the first sample after the step is within 0.037% of the settled value at every corner (worst ff_hot), with the reset memory at 0.021% at most. The first cut read 0.12% at ss_hot and 0.2% at ss_cold, which took a longer track in phase_gen and a third more OTA current (doc/failures/sh-ota-reset-memory.md).
+       Today the first sample after the step is within 0.038% of the settled value at every corner (worst ff_hot). The first cut read 0.12% at ss_hot and 0.2% at ss_cold, which took a longer track in phase_gen and a third more OTA current (doc/failures/sh-ota-reset-memory.md).
    * - DR2
      - major
      - Offset at tt and ss_cold. In reset the output sits at Vg, where a
@@ -71,7 +73,10 @@ table (schematic, no layout yet) unless the row says otherwise.
        asynchronous controller reset.
      - powerdown at ff_hot with the clock running and with it stopped
        before en falls (row powerdown_current). The controller's own
-       flip-flops are not simulated (d_cosim draws nothing). Today 4.17 uA with the clock running and 3.94 uA with it stopped, at ff_hot.
+       flip-flops are not simulated (d_cosim draws nothing). Today 4.44 uA at ff_hot, the worse of the two cases. The first powerdown bench
+       powered down a sampler whose channels had never run (the controller
+       stayed in reset from the operating point), which is fixed
+       (doc/failures/powerdown-idle-before-first-case.md).
    * - DR6
      - major
      - 20 MS/s mode. Pull-downs on channel B's references ground the shared
@@ -80,7 +85,7 @@ table (schematic, no layout yet) unless the row says otherwise.
      - Series switches cut each channel's references before its pull-downs
        act. Vr comes from a source of at most 1 kΩ.
      - sample20 prints the shared Vr and Vg and channel A's hold CM,
-       sample40 prints the hold CM of both channels. Today Vr is 325 mV and Vg 250 mV at tt in both modes, and neither falls in 20 MS/s mode. The hold CM misses its own 25 mV row (83.8 mV at tt, 119.8 mV at ss_cold), from the CMFB, not from the references.
+       sample40 prints the hold CM of both channels. Vr and Vg are printed at every corner in both modes (doc/datasheet.md), and neither falls in 20 MS/s mode. The hold CM misses its own 25 mV row (121.5 mV at ss_cold at worst), from the CMFB, not from the references (RV4).
    * - DR7
      - major
      - Wake at ss_cold. Valid at a fixed time can come before the first good
@@ -90,7 +95,7 @@ table (schematic, no layout yet) unless the row says otherwise.
        100 ns.
      - wake prints valid time minus settling time for each wake-up (figure
        wake.valid_margin_ns), and a planted logic fault that shortens
-       N_valid must be caught. Today the margin is at least 300 ns after en and after a 0.1 us ramp at every corner (own rows), and the planted logic fault is caught (11284 mismatches).
+       N_valid must be caught. Today the margin is at least 299.35 ns (ss_cold) after a 0.1 us ramp and about 350 ns after en, and the planted logic fault is caught.
    * - DR8
      - major
      - 40 MS/s. If sel changed on the rising clock edge, the channel entering
@@ -107,7 +112,7 @@ table (schematic, no layout yet) unless the row says otherwise.
        inv_4.
      - The model with a sampling delay per channel and its planted fault are
        not built yet, and stand in the pending list. sample40 prints the
-       nominal skew. Today -0.03 ps at tt.
+       nominal skew (sample40's skew_ps, doc/datasheet.md).
    * - DR10
      - minor
      - Noise at 70 C. Reset-phase OTA noise enters the held value three
@@ -148,7 +153,7 @@ table (schematic, no layout yet) unless the row says otherwise.
        end of that long hold is the final value. The bench also prints the
        hold error and the reset memory on their own.
      - settle (row settling, figures hold_error_pct and memory_error_pct).
-       Today the hold error alone is at most 0.021% and the reset memory at most 0.021%, at every corner. The first cut showed the two with opposite signs, which the old comparison would have hidden in part.
+       Today the first sample is within 0.038% of the settled value at every corner (ff_hot worst), and settle prints the hold error and the reset memory alone (doc/datasheet.md). The first cut showed the two with opposite signs, which the old comparison would have hidden in part.
    * - R2
      - major
      - The model has no static nonlinearity, so a third harmonic from OTA
@@ -177,4 +182,126 @@ table (schematic, no layout yet) unless the row says otherwise.
      - bias_ok also needs a headroom replica to pass, so it stays low until
        the supply is usable.
      - startup and its slow-ramp case print the supply at which bias_ok
-       rises. Today bias_ok rises once, at 1.04 to 1.17 V, on a 1 ms ramp. On the 10 us ramp the first valid sample still misses by 0.21 to 2.2% at tt, ss_hot and ff_hot, because bias_ok fires near 1.05 V and the held value moves with the supply (the OTA gain is about 45 dB). The row stays open.
+       rises. See RV3, which replaced this with a supply detector.
+   * - RV1
+     - critical
+     - offset_mismatch read 8.48 mV at three sigma over 30 samples at tt.
+       The held value followed each channel's reset level with a slope of
+       0.27 (finite gain at the reset level, and capacitance that joins a
+       virtual ground only in hold), and a further 0.69 mV per channel
+       differed between reset and hold.
+     - Not fixed in the landed channel. A third attempt (a new OTA output
+       stage, C3 = 1.5 C1 with Vg at 0.231 vdd, the CMFB refresh off the
+       virtual grounds before the reset ends) cut the figure to 3.31 mV
+       with a reset-level sigma of 2.25 mV, but lost loop margin and CM
+       settling, so it was not adopted (runs/attempts/offset_mismatch-3.md,
+       which holds its cells and a device-by-device split).
+     - offset (30 samples, tt), which now prints each channel's reset level
+       beside its held value. Today -9.52 to 8.50 mV on the landed channel,
+       missed and pending after three recorded attempts.
+   * - RV2
+     - major
+     - At ff_hot the hold gain falls from 43.7 dB at zero swing to 41.6 dB
+       at +-0.2 V, with xqp in triode, which fits sample40 reading 55 dB at
+       ff_hot against 71 dB at tt.
+     - Not fixed in the landed channel. The third OTA reached 55 to 59 dB in
+       hold and 41 to 55 dB at the reset level (runs/attempts/hold_gain-3.md),
+       not adopted for the reasons of RV1.
+     - loop prints the hold gain at 0, +-0.1 and +-0.2 V of swing
+       (hold_gain_*_v_db), sample40 the SNDR at every corner. Today 41.6 dB
+       at ff_hot (own row hold_gain, pending), and sample40 reads 55.2 dB at
+       ff_hot, so the 60 dB aim is missed there.
+   * - RV3
+     - major
+     - bias_ok rose at 1.04 to 1.07 V, below the 1.25 V minimum supply, so
+       the first valid sample after a 10 us ramp was 2.23% off at ff_hot.
+     - A fourth bias_ok condition, a supply detector: 0.57 vdda from a poly
+       divider against the gate drop of an lvt NMOS at a copy of the core
+       current, with about 20 mV of hysteresis
+       (doc/failures/bias-ok-below-working-supply.md).
+     - startup prints the bias_ok supply on both ramps and startup_slow on
+       the 1 ms ramp, at every corner; wake (row valid_after_settling) holds
+       the 10 us ramp. Today bias_ok rises at 1.21 to 1.23 V on the 10 us
+       ramp and once on every ramp, and the first valid sample after the
+       ramp is 0.058% off at tt but 0.867% at ff_hot, where the held value
+       moves with the supply up to about 1.43 V. The row stays pending on
+       the OTA's hold gain (RV2).
+   * - RV4
+     - minor
+     - The virtual grounds sit 20 to 40 mV off Vg, so the hold CM misses
+       its own 25 mV row and the reset level is low.
+     - Not fixed. The third attempt's CMFB refresh change moved the charge
+       but not the CM loop gain, and its OTA could not settle the CM within
+       the reset (doc/failures/sh-ota-cm-slew.md).
+     - sample40 and sample20 (own rows hold_common_mode and
+       hold_common_mode_single). Today 121.5 and 93.3 mV at ss_cold, pending.
+   * - RV5
+     - major
+     - pytest passed after each of seven edits to the measurements (the
+       settle final value from a normal-length hold, min for max in the
+       power-down worst case, a 1e3 unit factor, the hold CM of channel A
+       only, idle edges on phi1 alone, a swapped wake-margin sign, the settle
+       reset level read 2 ns late).
+     - Known-answer tests on synthetic waveforms for settle, powerdown,
+       sample20, held_at and the wake margin, worst-case picks in both
+       orders, and missing or garbled inputs that must fail
+       (tests/test_post_figures.py).
+     - pytest. Each edit below was applied alone to a copy of sampler/ and
+       tests/ at this revision and pytest run there, by hand and not gated.
+       Caught: the settle final value from a normal-length hold; min for max
+       in the power-down current and, separately, in its floating-node
+       count; the power-down current scaled by 1e3; the hold CM error of
+       channel A only; idle edges counted on phi1 alone; the wake margin's
+       sign swapped; the reset level read 2 ns after the sampling instant.
+       Missed: none. The offset bench's new reset-level figure was tried the
+       same way (the reset read after the sampling instant, and a 1e6
+       factor), and both edits were caught.
+   * - RV6
+     - major
+     - The Vr buffer (two-stage Miller, unity gain, 8 pF and the switched
+       C1 charge) had no stability run.
+     - No change to the buffer was needed.
+     - vr_loop breaks the loop at the buffer's sense input with the real
+       top-level wiring and both channels' switched C1 (own row
+       vr_buffer_stability, at least 45 deg). Today 78.7 deg at worst
+       (ss_cold).
+   * - RV7
+     - major
+     - sampler/datasheet.py read run.log only, so every figure that a post
+       script printed was missing from doc/datasheet.md.
+     - The generator reads run.log, post.log and the command logs, names the
+       netlist of every figure, and fails on a bench with no figures or a
+       line it cannot read (tests/test_datasheet.py).
+     - make datasheet on the CI run's build folder wrote doc/datasheet.md.
+   * - RV8
+     - minor
+     - The kit logic cells on the sampling path were simulated from the
+       kit's SPICE, which has no junction areas.
+     - Every kit cell that the sampler uses is simulated from its extracted
+       layout (parasitics = "c" in signoff/sampler.toml), and phase_gen is
+       included by the decks so that its cells resolve to those views.
+     - phases at every corner and settle at ss_cold, before and after. The
+       sampling delay grew by 115 ps at tt and 292 ps at ss_cold and the
+       track time shrank by 0.08 ns at most, and settle at ss_cold moved
+       from 0.0104% to 0.0088% (runs on the kit-cell rework, recorded in
+       cells/README.md).
+   * - RV9
+     - minor
+     - The docs claimed a run "on this revision" after the measurement code
+       had changed, "at least 300 ns" where the run gave 299.5 ns, review
+       figures with no record, and a flip-flop leakage term that nothing
+       adds.
+     - Every figure in README.md and this table names its run, the margin
+       is quoted as run, and rtl/README.md and flow/README.md say that no
+       figure adds the flip-flops' leakage.
+     - Reading README.md, doc/, rtl/README.md and flow/README.md against the
+       CI run's build folder.
+   * - RV10
+     - major
+     - make sim stopped with "Error 1" on a clean clone, because signoff sim
+       exits 1 when a project row misses, and wrote no plot.
+     - sampler/simulate.py runs the bench, prints every figure, names each
+       missed row on a MISSED line, and fails only when a simulation, a log
+       or a waveform fails (tests/test_simulate.py).
+     - One make sim on a clean clone with an empty HOME: exit 0, every
+       figure printed, MISSED row hold_common_mode named, plot written.

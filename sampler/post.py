@@ -352,7 +352,7 @@ def main(argv):
 FEEDTHROUGH_FREQUENCY = 9e6
 WAKE_CASES = (
     ("en", 0.0, 1.0e-6, "en", ("a", "b")),
-    ("ramp_slow", 1.05e-6, 11.3e-6, "vdd", ("a",)),
+    ("ramp_slow", 1.05e-6, 12.2e-6, "vdd", ("a",)),
 )
 WAKE_RAMP_CASES = (
     ("ramp_fast", 0.0, 1.3e-6, "vdd", ("a", "b")),
