@@ -69,7 +69,7 @@ The held value moves with the supply, because the OTA's hold gain rises with hea
 
 The current detector's pull-up is a resistor, not a current copy, so below about 0.8 V, where every device is subthreshold, it still reads the core as off and bias_ok stays low.
 
-The first valid sample after a supply ramp still carries the OTA's supply sensitivity. With the old bias_ok (near 1.05 V), the samples of the 10 us ramp stayed within 0.1% of their final value only above 1.27 V at tt and 1.43 V at ff_hot (the wake bench at tt and ff_hot, when it still held the ramp). valid rises about 600 ns, or 80 mV of that ramp, after bias_ok, so with the supply detector tt passes with 0.058% (wake_slow). ff_hot cannot pass until the hold gain rises, because its threshold must stay below the 1.25 V minimum supply. On a ramp much slower than 10 us the first valid sample comes at the threshold itself, which the same samples put at about 0.2% off at tt.
+The first valid sample after a supply ramp still carries the OTA's supply sensitivity. With the old bias_ok (near 1.05 V), the samples of the 10 us ramp stayed within 0.1% of their final value only above 1.27 V at tt and 1.43 V at ff_hot (the wake bench at tt and ff_hot, earlier bias_gen). valid rises about 600 ns, or 80 mV of that ramp, after bias_ok, so with the supply detector tt passes with 0.058% (the ramp case of the wake bench at tt, clean-clone CI run). ff_hot cannot pass until the hold gain rises, because its threshold must stay below the 1.25 V minimum supply. On a ramp much slower than 10 us the first valid sample comes at the threshold itself, which the same samples put at about 0.2% off at tt.
 
 ### Power-down
 

@@ -59,4 +59,4 @@ The worst setup path runs from sel_a's register to the sel_a port at the slow co
 
 violations counts the entries that the detailed router's own checker (drt::check_drc) reports on the final database, 6_final.odb, after filler insertion. The run also logs the router's count at the end of routing.
 
-Note that the parasitics come from the flow's OpenRCX extraction (the platform's rcx_patterns.rules, one nominal RC corner), not from min and max RC at the fast and slow corners. The flow's power report, which the datasheet uses for the flip-flops' leakage, is taken at its first corner, ss_n40C_1v28, and so gives far less leakage than a hot corner would.
+Note that the parasitics come from the flow's OpenRCX extraction (the platform's rcx_patterns.rules, one nominal RC corner), not from min and max RC at the fast and slow corners. The flow's power report is taken at its first corner, ss_n40C_1v28, and so gives far less leakage than a hot corner would. No figure of the project adds the flip-flops' leakage yet.
