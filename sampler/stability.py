@@ -6,14 +6,13 @@ and phase_CASE (continuous phase in degrees) of the loop gain, which is
 positive at low frequency for negative feedback.
 """
 
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .waveform import WaveformError
+from .waveform import WaveformError, table
 
 
 def read_loop(path):
@@ -21,24 +20,11 @@ def read_loop(path):
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such loop-gain file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0][0] != "frequency":
+    lines = path.read_text().splitlines()
+    names = lines[0].split() if lines else []
+    if not names or names[0] != "frequency":
         raise WaveformError(f"{path}: first line is not a header starting with 'frequency'")
-    names = lines[0]
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise WaveformError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError as error:
-            raise WaveformError(f"{path}:{number}: {error}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise WaveformError(f"{path}:{number}: value is not finite")
-        rows.append(row)
-    if len(rows) < 2:
-        raise WaveformError(f"{path}: fewer than two frequencies")
-    data = np.array(rows)
+    data = table(path, names, lines[1:], "frequencies")
     columns = {name: data[:, index] for index, name in enumerate(names)}
     cases = {}
     for name in names[1:]:

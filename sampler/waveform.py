@@ -10,6 +10,32 @@ class WaveformError(ValueError):
     """A waveform file or vector that cannot be measured."""
 
 
+def table(path, names, lines, what):
+    """Numeric rows below a header of names, as a 2-D array.
+
+    lines are the text lines after the header; blank ones are skipped. Each
+    row must have one finite number for each name, and there must be at
+    least two rows (what names them in the message).
+    """
+    rows = []
+    for number, line in enumerate(lines, start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise WaveformError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError as error:
+            raise WaveformError(f"{path}:{number}: {error}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise WaveformError(f"{path}:{number}: value is not finite")
+        rows.append(row)
+    if len(rows) < 2:
+        raise WaveformError(f"{path}: fewer than two {what}")
+    return np.array(rows)
+
+
 def load(path):
     """Read a wrdata file written with wr_vecnames and wr_singlescale.
 
@@ -25,23 +51,7 @@ def load(path):
     names = lines[0].split()
     if not names or names[0] != "time":
         raise WaveformError(f"{path}: first line is not a header starting with 'time'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise WaveformError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError as error:
-            raise WaveformError(f"{path}:{number}: {error}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise WaveformError(f"{path}:{number}: value is not finite")
-        rows.append(row)
-    if len(rows) < 2:
-        raise WaveformError(f"{path}: fewer than two time points")
-    data = np.array(rows)
+    data = table(path, names, lines[1:], "time points")
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
         raise WaveformError(f"{path}: time goes backwards")

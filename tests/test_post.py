@@ -7,17 +7,9 @@ import pytest
 from sampler import post
 from sampler.netlist import floating_nodes, own_net, subcircuits
 from sampler.waveform import WaveformError
+from printed import figures
 
 VDD = 1.35
-
-
-def figures(capsys):
-    values = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            values[name] = float(value)
-    return values
 
 
 def clock(time, period, stop):

@@ -3,21 +3,13 @@ import pytest
 
 from sampler import measure, post
 from sampler.waveform import WaveformError
+from printed import figures
 
 VDD = 1.35
 PERIOD = 50e-9
 TRACK = 12e-9
 HOLD_START = 12.4e-9
 HOLD_END = 49.6e-9
-
-
-def figures(capsys):
-    values = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            values[name] = float(value)
-    return values
 
 
 def channel_waves(time, delay, held, reset, tau, stop_after=None):
