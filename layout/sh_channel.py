@@ -155,7 +155,7 @@ ROWS = [
         ("xota.xt", "", 6), ("xiv2", "", 1), ("xibp", "", 4),
     ]),
     ("p", [
-        ("xota.xup xota.xun", "ABBA" * 9, 6), ("xota.xia xota.xib", "ABBA" * 4, 4), ("xota.xbd", "", 6),
+        ("xota.xup xota.xun", "ABBA" * 12, 4.5), ("xota.xia xota.xib", "ABBA" * 4, 4), ("xota.xbd", "", 6),
         ("xota.xbn1", "", 4), ("xota.xbc1", "", 4), ("xota.xbp2", "", 1),
         ("xota.xzu1", "", 1), ("xota.xzu2", "", 1), ("xota.xzu3", "", 1), ("xota.xzu4", "", 1),
         ("xota.xzu5", "", 1), ("xota.xzu6", "", 1), ("xota.xzu7", "", 1), ("xota.xzu8", "", 1),
@@ -165,12 +165,12 @@ ROWS = [
         ("xota.xhb", "", 5), ("xota.xqn", "", 5),
     ]),
     ("n", [
-        ("xota.xga", "", 4.5), ("xota.xca", "", 5), ("xota.xda xota.xdb", "ABBA", 5),
-        ("xota.xka xota.xkb", "ABBA", 2), ("xota.xfa xota.xfb", "ABBA" * 5, 2.25),
+        ("xota.xga", "", 4.5), ("xota.xca", "", 5), ("xota.xda xota.xdb", "ABBA" * 2, 2.5),
+        ("xota.xka xota.xkb", "ABBA", 2), ("xota.xfa xota.xfb", "ABBA" * 4 + "AB", 2.5),
         ("xota.xcb", "", 5), ("xota.xgb", "", 4.5),
     ]),
     ("n", [
-        ("xota.xkp", "", 6), ("xota.xsp xota.xsn", "ABBA" * 2, 5), ("xota.xcp xota.xcn", "ABBA" * 2, 3),
+        ("xota.xkp", "", 6), ("xota.xsp xota.xsn", "ABBA" * 4, 2.5), ("xota.xcp xota.xcn", "ABBA" * 6, 1),
         ("xota.xkn", "", 6),
         ("xota.xbn2", "", 2), ("xota.xbp1", "", 2), ("xota.xbc2", "", 1),
         ("xota.xzd1", "", 0.42), ("xota.xzd2", "", 0.42), ("xota.xzd3", "", 0.42), ("xota.xzd4", "", 0.42),

@@ -18,7 +18,7 @@ The transistors sit in rows, from the bottom up:
 | 9 | CMFB NMOS, reference cuts and pull-downs |
 | 10 | CMFB PMOS, under the CMFB capacitors |
 
-Every device is drawn from its own fingers, with the source and drain columns running up on met1 to stacked met2 buses and the gate taken from a contacted poly bar. Matched pairs with a common source (the input pair and the da/db, sp/sn, cp/cn, ka/kb, fa/fb, ia/ib, pa/pb and up/un mirrors) share one diffusion in ABBA order, so each pair has a common centroid along the row. Each row has its body tap along its bottom edge.
+Every device is drawn from its own fingers, with the source and drain columns running up on met1 to stacked met2 buses and the gate taken from a contacted poly bar. Matched pairs with a common source (the input pair and the da/db, sp/sn, cp/cn, ka/kb, fa/fb, ia/ib, pa/pb and up/un mirrors) share one diffusion in ABBA order, so each pair has a common centroid along the row. A mirror is drawn in the finger width of its reference (cp/cn in 1 um fingers like xm1, da/db, sp/sn and fa/fb in 2.5 um, pa/pb and up/un in 4.5 um), because the lvt devices' current density depends on finger width and an unequal finger moves the output common mode (failure note "Drawn channel loses its common mode to wiring"). Each row has its body tap along its bottom edge.
 
 Above each row lies its routing channel. Every terminal leaves on a met2 stub that rises to a met3 track, one track for each net of the row, and met4 trunks join the tracks of one net in different channels. A trunk is placed near the middle of its own stubs, which keeps the long vertical wires short. The ports are labelled on their trunks.
 
@@ -37,15 +37,15 @@ Device sizes are in the tables at the top of the script (OTA, CMFB and CHANNEL, 
 
 ## Results
 
-The cell is 130.1 by 295.6 um (38,066 um² by signoff's count) and carries 2,423 fF of extracted wiring. DRC (KLayout and Magic) and LVS (117 devices, 14 ports) pass, and LVS catches the planted fault tests/faults/bus_stair_short.patch. The figures below come from `signoff run signoff/channel.toml`, bench channel, on the extracted netlist (capacitance only):
+The cell is 130.1 by 294.4 um (37,911 um² by signoff's count) and carries 2,482 fF of extracted wiring. DRC (KLayout and Magic) and LVS pass, and LVS catches the planted fault tests/faults/bus_stair_short.patch. The figures below come from `signoff run signoff/channel.toml`, bench channel, on the extracted netlist (capacitance only):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| settling_error_pct (limit ±0.1) | -0.076 | -0.212 | -0.160 | 0.001 |
-| held_final_mv | 395.2 | 388.1 | 385.0 | 398.6 |
-| hold_cm_v | 0.415 | 0.349 | 0.376 | 0.614 |
-| reset_cm_v | 0.185 | 0.151 | 0.173 | 0.267 |
-| channel_current_ua | 874 | 801 | 854 | 984 |
-| CPU time (s) | 41.3 | 43.7 | 43.7 | 45.0 |
+| settling_error_pct (limit ±0.1) | -0.016 | 0.012 | 0.007 | 0.061 |
+| held_final_mv | 398.2 | 396.6 | 394.4 | 394.3 |
+| hold_cm_v | 0.572 | 0.529 | 0.528 | 0.732 |
+| reset_cm_v | 0.240 | 0.221 | 0.230 | 0.323 |
+| channel_current_ua | 967 | 910 | 948 | 1052 |
+| Analysis time (s) | 57.9 | 54.2 | 53.5 | 53.5 |
 
-On the schematic the same bench reads 0.0009% and a hold common mode of 0.609 V at tt (`signoff sim signoff/channel.toml channel --corner tt --schematic`). The drawn channel misses the row at both slow corners because the wiring on the CMFB's nodes moves the common mode (doc/failures/sh-channel-layout-wiring.md).
+On the schematic the same bench reads 0.0009% and a hold common mode of 0.609 V at tt (`signoff sim signoff/channel.toml channel --corner tt --schematic`), and 0.0035% and 0.530 V at ss_cold (the same command at ss_cold). The hold common mode of the extracted channel is 37 mV lower than the schematic's at tt and equal at ss_cold.
