@@ -32,9 +32,10 @@ The figures of every bench at every corner are in doc/datasheet.md, generated fr
 
 ### Open items
 
-- The DC gain is about 41 to 46 dB in hold against 60 dB, and 26 to 33 dB at the reset level against 40 dB. The PMOS output side cannot get the output resistance it needs in about 0.4 V of headroom at 1.25 V, and the output sinks are in triode at the reset level. Settling against the settled value of the same channel is unaffected, but the gain error (about 3/A_hold) moves with the supply, which shows on a slow supply ramp (runs/attempts/hold_gain-1.md and -2.md).
+- The DC gain is about 41 to 46 dB in hold against 60 dB, and 26 to 33 dB at the reset level against 40 dB. The PMOS output side cannot get the output resistance it needs in about 0.4 V of headroom at 1.25 V, and the output sinks are in triode at the reset level. Settling against the settled value of the same channel is unaffected, but the gain error (about 3/A_hold) moves with the supply, which shows on a slow supply ramp (runs/attempts/hold_gain-1.md to -3.md).
 - The hold CM is well below mid-supply at tt and the slow corners and above it at ff_hot. The CMFB's fast path has a gain of about 2, which is what the CM phase margin allows, so the virtual grounds sit 20 to 50 mV off Vg and the hold CM moves three times as much.
-- The channel-to-channel offset is several times the row (runs/attempts/offset_mismatch-1.md and -2.md, doc/failures/offset-follower-leak.md).
+- The channel-to-channel offset is several times the row (runs/attempts/offset_mismatch-1.md to -3.md, doc/failures/offset-follower-leak.md). The third attempt, an OTA whose outputs are sunk by an NMOS mirror and sourced by fixed cascoded PMOS sources, with C3 = 1.5 C1, cut it to 3.3 mV at three sigma but lost loop margin and CM settling. Its cells and a device-by-device split of the offset are kept in runs/attempts/offset_mismatch-3/ and its note.
+- The drawn channel (layout/) draws every mirror in its reference's finger width, because the lvt models' current density depends on the finger width (doc/failures/sh-channel-layout-wiring.md).
 - An idle channel draws about 1.3 uA at ff_hot, mostly through the lvt PMOS output cascodes.
 
 ## bias_gen
