@@ -1,0 +1,7 @@
+# Capacitor unit array coupled the two halves of the drawn channel
+
+C1, C2 and C3 of both halves were split into two 0.25 pF units each (w = l = 11.03 um) and drawn as a common-centroid core of six by two units in a ring of 20 dummies, with each capacitor's units point-symmetric about the centre and p and n units in a checkerboard. DRC, LVS and the planted fault passed, but channel_settling on the extracted netlist failed at every corner in the first version (-0.145% at tt, -0.392% at ff_hot) and at ff_hot in the second (-0.190%, `signoff run signoff/channel.toml`).
+
+Cause: the array's routing put p and n nets side by side. Against the landed layout the extraction showed outp to outn growing from 2.2 to 16.1 fF, ap to an from 0 to 8.1 fF and vxp to vxn from 0.5 to 7.7 fF, from adjacent tracks and from bottom-plate stubs that ran under a unit of the other half. Ordering the tracks as a mirror about vss (vxp ap bp vgp outp vss outn vgn bn an vxn) fixed tt and the slow corners but not ff_hot, and the held full-scale value stayed 10 to 18 mV below the landed layout's.
+
+Fix: not found yet, so the landed channel keeps one MIM for each capacitor, placed point-symmetrically with a ring of dummies. The next step is to take the upper units' bottom-plate stubs out from under the lower units into lanes of their own.
