@@ -36,14 +36,36 @@ def load_config(path, root):
     return settings
 
 
-def cell_netlists(config):
-    """{cell: "extracted" or "schematic"}. A cell with a layout is simulated extracted."""
+def cell_entries(config):
+    """{cell: its settings}, the [library] defaults overlaid by its [[cell]] entry."""
     library = config.get("library", {})
     entries = {name: {} for name in library.get("cells", [])}
     for entry in config.get("cell", []):
         entries.setdefault(entry["name"], {}).update(entry)
-    return {name: "extracted" if (library | entry).get("layout") else "schematic"
-            for name, entry in entries.items()}
+    return {name: library | entry for name, entry in entries.items()}
+
+
+def cell_netlists(config):
+    """{cell: "extracted" or "schematic"}.
+
+    A cell with a layout, or a kit cell taken from its extracted layout
+    (parasitics), is simulated extracted.
+    """
+    return {name: "extracted" if entry.get("layout") or entry.get("parasitics") else "schematic"
+            for name, entry in cell_entries(config).items()}
+
+
+def schematic_files(config, root):
+    """The project's own netlist file of each listed cell; kit cells have none."""
+    files = []
+    for name, entry in cell_entries(config).items():
+        own = next((cell for cell in config.get("cell", []) if cell["name"] == name), {})
+        if entry.get("parasitics") and "schematic" not in own:
+            continue
+        pattern = entry.get("schematic", "")
+        if pattern:
+            files.append(Path(root) / pattern.replace("{cell}", name))
+    return files
 
 
 def spice_lines(path):
@@ -61,8 +83,7 @@ def deck_cells(deck, config, root):
     """The configuration's cells that a deck instantiates at any depth."""
     root = Path(root)
     listed = cell_netlists(config)
-    pattern = config.get("library", {}).get("schematic", "")
-    files = [root / deck] + [root / pattern.replace("{cell}", name) for name in listed if pattern]
+    files = [root / deck] + schematic_files(config, root)
     uses, done = {"": []}, set()
     while files:
         path = files.pop(0)

@@ -83,6 +83,18 @@ def test_netlists_follow_the_layout_key(project):
     assert datasheet.bench_netlist(benches["tone"], config, ".") == "schematic"
 
 
+def test_kit_cells_from_their_layouts_need_no_netlist_file(project):
+    config = datasheet.load_config(CONFIG, ".")
+    config["cell"].append({"name": "sky130_fd_sc_hd__inv_1", "parasitics": "c"})
+    kinds = datasheet.cell_netlists(config)
+    assert kinds["sky130_fd_sc_hd__inv_1"] == "extracted"
+    assert kinds["amp"] == "schematic"
+    files = [path.name for path in datasheet.schematic_files(config, ".")]
+    assert files == ["amp.spice", "bias.spice"]
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    assert datasheet.bench_netlist(benches["dc"], config, ".") == "schematic"
+
+
 def test_main_writes_the_datasheet(project, capsys):
     assert datasheet.main(["datasheet", CONFIG, "build", "out.md"]) == 0
     assert (project / "out.md").read_text() == render()
