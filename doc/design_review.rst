@@ -135,7 +135,13 @@ layouts) unless the row says otherwise.
        benches rerun many of them.
      - offset and feedthrough run the channels, phase generators and bias
        without the controller. The circuit fault is aimed at feedthrough.
-     - CI prints the CPU time of each bench. Today a whole run of .ci/run takes about 21 minutes on 8 cores, and the longest single run (wake at ff_hot) 8 minutes.
+     - CI prints the analysis time of each bench, its total and the longest
+       run. Settle, feedthrough and powerdown were shortened and the
+       whole-circuit decks use KLU. Today a whole run of .ci/run takes about
+       32 minutes on 8 cores with 210.9 minutes of analysis time and 13.4
+       minutes for the longest run (sample40 at ss_cold) on a shared
+       machine; an earlier run with less load printed 157.9 and 8.4 minutes.
+       The 10-minute aim for one run is not shown on a loaded machine.
    * - DR13
      - minor
      - Power-down at 1.45 V with a bridge whose high level is fixed at
@@ -305,3 +311,35 @@ layouts) unless the row says otherwise.
        or a waveform fails (tests/test_simulate.py).
      - One make sim on a clean clone with an empty HOME: exit 0, every
        figure printed, MISSED row hold_common_mode named, plot written.
+   * - L1
+     - major
+     - The first drawn channel missed channel_settling on its extracted
+       netlist at ss_cold (-0.212%) and ss_hot (-0.160%), with the hold CM
+       0.18 V under the schematic's.
+     - Every mirror is drawn in its reference's finger width, because the
+       lvt models' current density depends on the finger width. The CMFB
+       wiring was not the cause (doc/failures/sh-channel-layout-wiring.md).
+     - signoff run signoff/channel.toml (row channel_settling, extracted).
+       Today -0.016%, +0.012%, +0.007% and +0.061% at tt, ss_cold, ss_hot
+       and ff_hot, and SIGNOFF PASS with DRC, LVS and the planted layout
+       fault caught.
+   * - L2
+     - major
+     - C1, C2 and C3 split into 0.25 pF units in a common-centroid core
+       coupled the two halves through the array's routing, and the drawn
+       channel missed channel_settling at ff_hot (-0.190%).
+     - Not fixed. The landed channel keeps one MIM a capacitor, placed
+       point-symmetrically in a ring of dummies
+       (doc/failures/sh-channel-unit-array-coupling.md).
+     - signoff run signoff/channel.toml on the split array (not landed).
+       The common-centroid array stays in the pending list.
+   * - L3
+     - major
+     - powerdown's clock-running case powered down a sampler whose channels
+       had never run, because en was high in the operating point and the
+       controller stayed in reset.
+     - en rises at 20 ns, and the measurement fails unless both channels ran
+       before each case (doc/failures/powerdown-idle-before-first-case.md).
+     - powerdown at every corner. Today 4.44 uA at ff_hot and no floating
+       node at any corner.
+
