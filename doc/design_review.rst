@@ -41,7 +41,7 @@ layouts) unless the row says otherwise.
        30 dB. The held offset is 3 Vos (1/(1 + A_reset) - 1/A_hold).
      - At least 40 dB of DC gain at the reset level as well as 60 dB in hold.
      - loop prints both DC gains at every corner, offset runs 30 mismatch
-       samples at tt (row offset_mismatch). Today the DC gain is 41.6 to 45.6 dB in hold and 25.6 to 32.6 dB at the reset level, both missed and pending, and offset_mismatch misses at 8.5 mV (3 sigma). The offset leaks four times more than the formula predicts (runs/attempts/offset_mismatch-2.md).
+       samples at tt (row offset_mismatch). Today the DC gain is 41.6 to 45.6 dB in hold and 25.6 to 32.5 dB at the reset level, both missed and pending, and offset_mismatch misses at -9.52 to 8.50 mV (3 sigma, see RV1). The offset leaks four times more than the formula predicts (runs/attempts/offset_mismatch-2.md).
    * - DR3
      - critical
      - Power-down with S1 open leaves every vx at the input common mode
@@ -63,7 +63,7 @@ layouts) unless the row says otherwise.
      - wake with supply ramps of 0.1 and 10 µs (row valid_after_settling),
        startup with the same ramps (row bias_startup), and the logic
        bench's reset test with en high and bias_ok low (row logic_reset).
-       Today logic_reset reads 0, bias_startup is at most 153 ns, and the first valid sample after a 0.1 us ramp is within 0.001%. After the 10 us ramp it misses at tt, ss_hot and ff_hot (see R4).
+       Today logic_reset reads 0, bias_startup is at most 153 ns, and the first valid sample after a 0.1 us ramp is within 0.001%. After the 10 us ramp it misses at ff_hot only (0.868%, see RV3).
    * - DR5
      - major
      - Power-down with the clock running at ff_hot. An ungated clock tree
@@ -95,7 +95,7 @@ layouts) unless the row says otherwise.
        100 ns.
      - wake prints valid time minus settling time for each wake-up (figure
        wake.valid_margin_ns), and a planted logic fault that shortens
-       N_valid must be caught. Today the margin is at least 299.35 ns (ss_cold) after a 0.1 us ramp and about 350 ns after en, and the planted logic fault is caught.
+       N_valid must be caught. Today the margin is at least 299.35 ns after a 0.1 us ramp and 299.30 ns after en (both at ss_cold), and the planted logic fault is caught.
    * - DR8
      - major
      - 40 MS/s. If sel changed on the rising clock edge, the channel entering
@@ -103,7 +103,7 @@ layouts) unless the row says otherwise.
      - sel changes on the falling edge and reaches the NAND gates after the
        clock edge.
      - sample40 counts extra φ1 pulses of each channel over the record (must
-       be zero) and prints the sampling skew. Today no extra pulse at any corner, and the skew is below 0.5 ps (nominal, no mismatch).
+       be zero) and prints the sampling skew. Today no extra pulse at any corner, and sample40 prints the nominal skew at every corner (doc/datasheet.md).
    * - DR9
      - major
      - SNDR with mismatch. (Rs + R + R_on) C1 turns R mismatch into skew,
@@ -148,7 +148,7 @@ layouts) unless the row says otherwise.
        1.35 V leaves PMOS of the kit cells partly on.
      - Every bridge level follows the corner's vdd, and every bridge and
        gate delay is set.
-     - powerdown at ff_hot (row powerdown_current). Today 4.17 uA at ff_hot.
+     - powerdown at ff_hot (row powerdown_current). Today 4.44 uA at ff_hot.
    * - R1
      - major
      - The settle bench could not see incomplete hold settling. Every hold
