@@ -138,10 +138,10 @@ layouts) unless the row says otherwise.
      - CI prints the analysis time of each bench, its total and the longest
        run. Settle, feedthrough and powerdown were shortened and the
        whole-circuit decks use KLU. Today a whole run of .ci/run takes about
-       32 minutes on 8 cores with 210.9 minutes of analysis time and 13.4
-       minutes for the longest run (sample40 at ss_cold) on a shared
-       machine; an earlier run with less load printed 157.9 and 8.4 minutes.
-       The 10-minute aim for one run is not shown on a loaded machine.
+       25 minutes on 8 cores with 164.4 minutes of analysis time, and the
+       longest run (wake at ff_hot) 8.9 minutes. On a machine shared with
+       other simulations an earlier run printed 210.9 and 13.4 minutes, so
+       the 10-minute aim for one run holds only on an unloaded machine.
    * - DR13
      - minor
      - Power-down at 1.45 V with a bridge whose high level is fixed at
