@@ -57,10 +57,10 @@ def cell_netlists(config):
 
 def schematic_files(config, root):
     """The project's own netlist file of each listed cell; kit cells have none."""
+    own = {cell["name"]: cell for cell in config.get("cell", [])}
     files = []
     for name, entry in cell_entries(config).items():
-        own = next((cell for cell in config.get("cell", []) if cell["name"] == name), {})
-        if entry.get("parasitics") and "schematic" not in own:
+        if entry.get("parasitics") and "schematic" not in own.get(name, {}):
             continue
         pattern = entry.get("schematic", "")
         if pattern:
