@@ -197,14 +197,23 @@ ROWS = [
         ("xcm.xx1", "", 4),
     ], 60),
 ]
-# Capacitor array, columns from the left, units from the bottom; "d" is a dummy
+# Capacitor array: columns from the left, each with the side its wires leave
+# by, and units from the bottom; "d" is a dummy. The p units fill the outer
+# columns and the n units the inner ones (ABBA), and the two units of every
+# capacitor lie point-symmetric about the centre.
 ARRAY = [
-    ["d", "d", "d", "d"],
-    ["d", "xc3n", "xc1p", "d"],
-    ["d", "xc2p", "xc2n", "d"],
-    ["d", "xc1n", "xc3p", "d"],
-    ["d", "d", "d", "d"],
+    ("left", "d d d d d"),
+    ("left", "d xc1p xc2p xc3p d"),
+    ("right", "d xc1n xc2n xc3n d"),
+    ("left", "d xc3n xc2n xc1n d"),
+    ("right", "d xc3p xc2p xc1p d"),
+    ("right", "d d d d d"),
 ]
+UNIT = 11.03
+# Lanes in a gap, from the left
+LANES = "outp vgp bp ap vxp vxn an bn vgn outn"
+# Tracks under the array from the bottom; "-" is a vss shield
+ARRAY_TRACKS = "xcm_rnr xcm_rnl xcm_rpr xcm_rpl cms vss outn - vgn - bn - an - vxn - vxp - ap - bp - vgp - outp"
 SMALL_CAPS = [["xota.xcop", "xota.xcon"], ["xcm.xcsp", "xcm.xcsn", "xcm.xcrp", "xcm.xcrn"]]
 
 LAYERS = {
@@ -216,6 +225,7 @@ LAYERS = {
 }
 GRID = 0.005
 TRACK = 0.9
+LANE = 0.8
 TRUNK = 1.6
 
 
@@ -447,7 +457,7 @@ def draw_resistor(art, x0, y0, width, body):
 
 # MIM unit: top plate on met4, bottom plate on met3
 
-def draw_mim(art, x, y, side, dummy):
+def draw_mim(art, x, y, side, dummy, exit="right", tab_y=None):
     art.box("capm", x, y, x + side, y + side)
     art.box("met3", x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
     art.box("met4", x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
@@ -459,13 +469,110 @@ def draw_mim(art, x, y, side, dummy):
             vy += 1.0
         vx += 1.0
     # The top plate leaves by a met4 tab to a met3 pad 1.4 um clear of the plate
-    tab_y = y + side / 2
-    pad_x = x + side + 1.8
-    art.box("met4", x + side - 0.5, tab_y - 0.25, pad_x + 0.25, tab_y + 0.25)
+    if tab_y is None:
+        tab_y = y + side / 2
+    direction = 1 if exit == "right" else -1
+    edge = x + side if exit == "right" else x
+    pad_x = edge + 1.8 * direction
+    art.box("met4", edge - 0.5 * direction, tab_y - 0.25, pad_x + 0.25 * direction, tab_y + 0.25)
     art.via3(pad_x, tab_y)
     if dummy:
-        art.box("met3", x + side, tab_y - 0.25, pad_x + 0.2, tab_y + 0.25)
+        art.box("met3", edge, tab_y - 0.25, pad_x + 0.2 * direction, tab_y + 0.25)
     return pad_x, tab_y
+
+
+def draw_array(art, caps, x0, y0):
+    """Draw the unit array from the lower left corner of its first capm; return stubs, right edge and top."""
+    columns = [(exit, names.split()) for exit, names in ARRAY]
+    count = {}
+    for _, names in columns:
+        for name in names:
+            count[name] = count.get(name, 0) + 1
+    for name in count:
+        if name != "d" and abs(count[name] * UNIT ** 2 / caps[name]["side"] ** 2 - 1) > 0.01:
+            sys.exit(f"{name}: {count[name]} units of {UNIT} um do not make its area")
+
+    # lanes of each gap, one for every net whose units leave into it
+    gaps = [[] for _ in range(len(columns) + 1)]
+    for index, (exit, names) in enumerate(columns):
+        for name in names:
+            if name != "d":
+                gaps[index + (exit == "right")] += [caps[name]["top"], caps[name]["bottom"]]
+    order = LANES.split()
+    gaps = [sorted(set(nets), key=order.index) for nets in gaps]
+    # a vss shield lane between every two signal lanes
+    gaps = [[lane for net in nets for lane in ("-", net)][1:] for nets in gaps]
+
+    # column and lane positions; a pad reaches 2.05 um out from its capm, a plate 0.2 um
+    column_x, lane_x = [], []
+    x = x0
+    for index, (exit, names) in enumerate(columns):
+        if index:
+            owned = column_x[-1] + UNIT + (2.05 if columns[index - 1][0] == "right" else 0.2)
+            lanes = {}
+            for number, net in enumerate(gaps[index]):
+                lanes[net if net != "-" else number] = owned + 1.35 + LANE * number
+            lane_x.append(lanes)
+            owned = max(lanes.values()) + 1.35 if lanes else owned + 1.6
+            x = owned + (2.05 if exit == "left" else 0.2)
+        else:
+            lane_x.append({})
+        column_x.append(x)
+    lane_x.append({})
+
+    # every capacitor's units must share the centre of the array
+    pitch = UNIT + 2.0
+    centre = ((column_x[0] + column_x[-1] + UNIT) / 2, (len(columns[0][1]) - 1) * pitch / 2)
+    for name in count:
+        places = [(column_x[index], row * pitch) for index, (_, names) in enumerate(columns)
+                  for row, unit in enumerate(names) if unit == name]
+        middle = (sum(x for x, _ in places) / len(places) + UNIT / 2, sum(y for _, y in places) / len(places))
+        if name != "d" and max(abs(middle[0] - centre[0]), abs(middle[1] - centre[1])) > 0.01:
+            sys.exit(f"{name}: its units are not centred on the array")
+
+    stubs = []
+    for index, (exit, names) in enumerate(columns):
+        x = column_x[index]
+        lanes = lane_x[index + (exit == "right")]
+        direction = 1 if exit == "right" else -1
+        edge = x + UNIT + 0.2 if exit == "right" else x - 0.2
+        for row, name in enumerate(names):
+            y = y0 + row * pitch
+            middle = y + UNIT / 2
+            if name == "d":
+                draw_mim(art, x, y, UNIT, True, exit)
+                # dummies join their dummy neighbours, and the bottom row goes down to vss
+                if index + 1 < len(columns) and columns[index + 1][1][row] == "d":
+                    art.box("met3", x + UNIT, middle - 0.5, column_x[index + 1], middle + 0.5)
+                if row + 1 < len(names) and names[row + 1] == "d":
+                    art.box("met3", x + 1.0, y + UNIT, x + UNIT - 1.0, y + pitch)
+                if row == 0:
+                    art.box("met3", x + UNIT / 2 - 0.2, y - 0.55, x + UNIT / 2 + 0.2, y)
+                    art.via2(x + UNIT / 2, y - 0.35)
+                    stubs.append((x + UNIT / 2, y - 0.35, "vss"))
+                continue
+
+            # Units that leave into the same gap from both sides keep their
+            # straps on different heights.
+            step = 1.5 if exit == "right" else 4.0
+            top, bottom = caps[name]["top"], caps[name]["bottom"]
+            pad_x, tab_y = draw_mim(art, x, y, UNIT, False, exit, middle + step)
+            art.box("met3", pad_x, tab_y - 0.25, lanes[top], tab_y + 0.25)
+            art.via2(lanes[top], tab_y)
+            stubs.append((lanes[top], tab_y, top))
+            art.box("met3", edge - 0.2 * direction, middle - step - 0.25, lanes[bottom], middle - step + 0.25)
+            art.via2(lanes[bottom], middle - step)
+            stubs.append((lanes[bottom], middle - step, bottom))
+
+    # shield lanes run down from as high as either neighbour
+    for lanes in lane_x:
+        order = sorted(lanes.items(), key=lambda item: item[1])
+        for number, (net, x) in enumerate(order):
+            if isinstance(net, int):
+                tops = [sy for sx, sy, _ in stubs if sx in (order[number - 1][1], order[number + 1][1])]
+                stubs.append((x, max(tops), "vss"))
+    right = column_x[-1] + UNIT + 2.05
+    return stubs, right, y0 + (len(columns[0][1]) - 1) * pitch + UNIT
 
 
 def channel_tracks(stubs, base):
@@ -541,47 +648,40 @@ def main(path):
     if missing:
         sys.exit("not placed: " + " ".join(sorted(missing)))
 
-    # capacitor array and the small capacitors, leaving on met2 lanes into a channel below
-    units = []          # (name or None, column, row)
-    for column, names in enumerate(ARRAY):
-        units += [(None if name == "d" else name, column, row) for row, name in enumerate(names)]
-    mim_nets = ["vss"]
-    for name, _, _ in units:
-        if name:
-            mim_nets += [caps[name]["top"], caps[name]["bottom"]]
+    # unit array and the small capacitors, each on met2 lanes into a channel below
+    names = ARRAY_TRACKS.split()
     for column in SMALL_CAPS:
         for name in column:
-            mim_nets += [caps[name]["top"], caps[name]["bottom"]]
-    mim_nets = list(dict.fromkeys(mim_nets))
+            for net in (caps[name]["top"], caps[name]["bottom"]):
+                if net not in names:
+                    sys.exit(f"{net} has no track under the array")
     base = y
-    tracks = {net: base + 0.8 + TRACK * index for index, net in enumerate(mim_nets)}
-    y_array = base + 0.8 + TRACK * len(mim_nets) + 1.8
-    stubs = []
-    x = 1.2
-    columns = [[(name, row) for name, column, row in units if column == index]
-               for index in range(len(ARRAY))]
-    columns += [[(name, row) for row, name in enumerate(column)] for column in SMALL_CAPS]
-    top = y_array
-    for column in columns:
-        side = max((caps[name]["side"] for name, _ in column if name), default=15.65)
+    tracks = {net: base + 0.8 + TRACK * index for index, net in enumerate(names) if net != "-"}
+    shields = [base + 0.8 + TRACK * index for index, net in enumerate(names) if net == "-"]
+    y_array = base + 0.8 + TRACK * len(names) + 1.8
+    stubs, x, top = draw_array(art, caps, 3.0, y_array)
+    if shields:
+        stubs += [(1.0, shields[0], "vss"), (1.0, shields[-1], "vss")]
+    x += 1.5
+    for column in SMALL_CAPS:
+        side = max(caps[name]["side"] for name in column)
         real = 0
         pad_right = x + side + 2.05
-        for name, row in column:
-            unit_side = caps[name]["side"] if name else side
+        for row, name in enumerate(column):
+            unit_side = caps[name]["side"]
             uy = y_array + row * (side + 2.0)
-            pad_x, tab_y = draw_mim(art, x, uy, unit_side, name is None)
+            pad_x, tab_y = draw_mim(art, x, uy, unit_side, False)
             # via2 may not sit under capm, so the bottom plate has a tab below it
             bottom_x = x + 0.6 + 0.6 * row
             art.box("met3", bottom_x - 0.2, uy - 0.55, bottom_x + 0.2, uy)
             art.via2(bottom_x, uy - 0.35)
-            stubs.append((bottom_x, uy - 0.35, caps[name]["bottom"] if name else "vss"))
-            if name:
-                lane = pad_x + 0.6 + 0.6 * real
-                real += 1
-                art.box("met3", pad_x - 0.25, tab_y - 0.25, lane + 0.2, tab_y + 0.25)
-                art.via2(lane, tab_y)
-                stubs.append((lane, tab_y, caps[name]["top"]))
-                pad_right = max(pad_right, lane + 0.2)
+            stubs.append((bottom_x, uy - 0.35, caps[name]["bottom"]))
+            lane = pad_x + 0.6 + 0.6 * real
+            real += 1
+            art.box("met3", pad_x - 0.25, tab_y - 0.25, lane + 0.2, tab_y + 0.25)
+            art.via2(lane, tab_y)
+            stubs.append((lane, tab_y, caps[name]["top"]))
+            pad_right = max(pad_right, lane + 0.2)
             top = max(top, uy + unit_side)
         x = pad_right + 1.5
     right_max = max(right_max, x)
@@ -606,6 +706,9 @@ def main(path):
                 xs, ys = spans.setdefault(net, ([], []))
                 xs.append(sx)
                 ys.append(tracks[net])
+    # The capacitor nets keep a free slot between their trunks, because 150 um
+    # of neighbouring met4 adds several fF across C1 and C3.
+    apart = {net for _, top, bottom, _ in CHANNEL_CAPS for net in (top, bottom)}
     trunk_x, taken = {}, []
     for net in sorted(trunk_nets, key=lambda net: -(max(spans[net][1]) - min(spans[net][1]))):
         xs, ys = spans[net]
@@ -613,11 +716,12 @@ def main(path):
         want = round(sorted(xs)[len(xs) // 2] / TRUNK) * TRUNK
         for step in range(2000):
             slot = want + TRUNK * ((step + 1) // 2) * (1 if step % 2 else -1)
-            if all(abs(slot - x) >= TRUNK - 1e-6 or high < y1 or low > y2 for x, y1, y2 in taken):
+            if all(abs(slot - x) >= TRUNK * (1 + (net in apart and other in apart)) - 1e-6 or high < y1 or low > y2
+                   for x, y1, y2, other in taken):
                 break
         trunk_x[net] = slot
-        taken.append((slot, low, high))
-    trunk_span = {}
+        taken.append((slot, low, high, net))
+    trunk_span, track_extent = {}, {}
     for stubs, tracks in channels:
         extent = {}
         for sx, sy, net in stubs:
@@ -635,6 +739,14 @@ def main(path):
                 trunk_span[net] = (min(span[0], ty), max(span[1], ty))
             high = max(high, low + 0.4)
             art.box("met3", low - 0.2, ty - 0.2, high + 0.2, ty + 0.2)
+            track_extent[round(ty, 3)] = (low, high)
+
+    # shields reach from the vss strap at the left as far as either neighbour
+    for ty in shields:
+        ends = [track_extent[round(ty + step, 3)][1] for step in (-TRACK, TRACK)
+                if round(ty + step, 3) in track_extent]
+        art.box("met3", 0.8, ty - 0.2, max(ends) + 0.2, ty + 0.2)
+        art.via2(1.0, ty)
     for net, (low, high) in trunk_span.items():
         xt = trunk_x[net]
         high = max(high, low + 0.6)
