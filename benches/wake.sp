@@ -15,8 +15,10 @@ Ven en_src 0 PWL(0 0 20n 0 20.1n {vdd} 1.0u {vdd} 1.02u 0 1.1u 0 11.1u {vdd})
 Ren en_src en 1k
 Vspeed speed_src 0 PWL(0 {vdd} 1.0u {vdd} 1.02u 0)
 Rspeed speed_src speed 1k
-Vclk40 clk40 0 PULSE(0 1 5n 100p 100p 12.4n 25n)
-Vclk20 clk20 0 PULSE(0 1 5n 100p 100p 24.9n 50n)
+* Each clock runs only while it is selected, because the edges of an unused
+* source still cost time steps.
+Vclk40 clk40 0 PULSE(0 1 5n 100p 100p 12.4n 25n 42)
+Vclk20 clk20 0 PULSE(0 1 1055n 100p 100p 24.9n 50n)
 Bclk clk_src 0 V = v(vdd) * (time < 1.05u ? v(clk40) : v(clk20))
 Rclk clk_src clk 50
 

@@ -24,3 +24,17 @@ build/extracted/sh_channel.spice: build/layout/sh_channel.gds $(LAYOUT_CELLS:%=b
 
 build/layout/sh_channel_merged.spice: build/extracted/sh_channel.spice layout/merge_fingers.py
 	python3 layout/merge_fingers.py $< $@
+
+# Kit logic cells, likewise from Magic's extraction with merged fingers
+KIT_CELLS := and2_1 buf_2 clkbuf_4 clkinv_2 dfrbp_1 dlclkp_4 inv_2 inv_4 nand2_4 nand2_8 nand3_1 nand3_4
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
+
+.PHONY: kit
+kit: $(KIT_CELLS:%=build/kit/sky130_fd_sc_hd__%.spice)
+
+$(KIT_EXTRACTED) &:
+	signoff extract layout/kit.toml $(KIT_CELLS:%=sky130_fd_sc_hd__%)
+
+build/kit/%.spice: build/extracted/%.spice layout/merge_fingers.py
+	@mkdir -p $(@D)
+	python3 layout/merge_fingers.py $< $@
