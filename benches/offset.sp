@@ -22,6 +22,8 @@ Xload outap outan outbp outbn 0 next_stage
 .save v(outap) v(outan) v(outbp) v(outbn)
 + v(xdut.phi1e_a) v(xdut.phi2_a) v(xdut.phi1e_b) v(xdut.phi2_b)
 
+.options klu
+
 .control
 tran 50p 500n 0 1n
 let vouta = v(outap) - v(outan)

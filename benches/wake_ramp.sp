@@ -24,6 +24,8 @@ Cvalid valid 0 10f
 .save v(outap) v(outan) v(outbp) v(outbn) v(valid) v(en) v(vdd) v(clk)
 + v(xdut.phi1e_a) v(xdut.phi2_a) v(xdut.phi1e_b) v(xdut.phi2_b)
 
+.options klu
+
 .control
 tran 50p 1.3u 0 1n
 let vouta = v(outap) - v(outan)
