@@ -51,6 +51,10 @@ The OTA's 400 fF output capacitors and the CMFB's four 50 fF capacitors stand in
 
 Device sizes are in the tables at the top of the script (OTA, CMFB and CHANNEL, in the cells' own net names), and the placement is in ROWS. A finger width that does not divide a device's width stops the script, as does a device that no row places. After any change to a cell, run `signoff extract signoff/channel.toml sh_channel` (a few seconds) for LVS, then `signoff run signoff/channel.toml`.
 
+## In the whole circuit
+
+signoff/sampler.toml simulates both channels of the sampler from this layout. `make layout` runs `signoff extract signoff/channel.toml sh_channel` (LVS and Magic's extraction, capacitance only) and then layout/merge_fingers.py, which writes every transistor's fingers back as one instance with `m` and `mult` equal to the finger count. Fingers of one device share their gate, body, length, width and both ends, so the merge keeps the currents, the junction areas and the capacitances exactly, and the kit scales the merged device's mismatch by 1/sqrt(l·w·mult) as it would for the fingers together. Every wiring capacitance stays. The channel's 461 fingers become 103 instances. The kit logic cells of phase_gen and the clock path are taken the same way from `signoff extract layout/kit.toml`, because they hold about half of the whole circuit's transistors. With both merges, sample40 at ff_hot took 300 s of analysis time and wake at ff_hot 418 s, against 578 s and 820 s with only the channel merged (`signoff sim signoff/sampler.toml BENCH --corner ff_hot`, run by hand with other runs sharing the machine). Of wake's gain, 108 s came from stopping its unused clock source, whose edges had cost time steps.
+
 ## Results
 
 The cell is 142.1 by 297.1 um (41,816 um² by signoff's count) and carries 2,608 fF of extracted wiring. DRC (KLayout and Magic) and LVS pass, and LVS catches the planted fault tests/faults/bus_stair_short.patch. The figures below come from `signoff run -j 2 signoff/channel.toml` on commit 54b6304, bench channel, on the extracted netlist (capacitance only). That run ended SIGNOFF PASS.
