@@ -62,9 +62,23 @@ def own_net(name, cells):
     return cell in cells
 
 
-def floating_nodes(voltages, vdd, tolerance, files):
-    """Own nodes further than tolerance from both rails, as (name, volts)."""
+def simulated_cells(files, simulated):
+    """Subcircuits of the project's files, each replaced by the netlist that ran.
+
+    A drawn cell runs from its extraction, whose instances and nets differ
+    from its schematic. Kit cells in the simulated netlist stay out, so their
+    inner nets are still not the project's.
+    """
     cells = subcircuits(files)
+    for name, instances in subcircuits(simulated).items():
+        if name in cells:
+            cells[name] = instances
+    return cells
+
+
+def floating_nodes(voltages, vdd, tolerance, files, simulated=()):
+    """Own nodes further than tolerance from both rails, as (name, volts)."""
+    cells = simulated_cells(files, simulated)
     if TOP_CELL not in cells:
         raise WaveformError(f"no subcircuit {TOP_CELL} in the netlist files")
     checked = [name for name in voltages if own_net(name, cells)]

@@ -282,7 +282,7 @@ def wake(waves, vdd, cases):
     report(figures)
 
 
-def powerdown(folder, vdd, cases, netlist_files):
+def powerdown(folder, vdd, cases, netlist_files, simulated_files=()):
     """Supply current and floating nodes at the end of each power-down case.
 
     cases: (label, start, stop) windows over which the supply current is
@@ -304,7 +304,7 @@ def powerdown(folder, vdd, cases, netlist_files):
         figures[f"{label}_current_ua"] = 1e6 * mean_between(time, vector(waves, "isupply"), start, stop)
         voltages = {name: at(nodes["time"], values, stop)[0]
                     for name, values in nodes.items() if name != "time"}
-        names[label] = floating_nodes(voltages, vdd, 0.05, netlist_files)
+        names[label] = floating_nodes(voltages, vdd, 0.05, netlist_files, simulated_files)
         figures[f"{label}_floating_nodes"] = len(names[label])
     figures["current_ua"] = max(figures[f"{label}_current_ua"] for label, *_ in cases)
     figures["floating_nodes"] = max(figures[f"{label}_floating_nodes"] for label, *_ in cases)
@@ -339,7 +339,11 @@ def main(argv):
         return 2
     try:
         if bench == "powerdown":
-            powerdown(folder, vdd, POWERDOWN_CASES, sorted(Path("cells").glob("*.spice")))
+            # signoff writes the cells it simulated, extractions included, to cells.spice
+            simulated = folder / "cells.spice"
+            if not simulated.is_file():
+                raise WaveformError(f"no {simulated}")
+            powerdown(folder, vdd, POWERDOWN_CASES, sorted(Path("cells").glob("*.spice")), [simulated])
         else:
             handlers[bench](load(folder / f"{bench}.dat"), vdd)
     except WaveformError as error:

@@ -123,6 +123,32 @@ def test_floating_nodes_skip_kit_internals(tmp_path):
     assert subcircuits([path])["sh_channel"]["xr1"] == "sky130_fd_pr__res_high_po"
 
 
+EXTRACTED = """\
+* sh_channel, extracted
+.subckt sh_channel vdd vss inp inn outp outn vr vg ib phi1 phi1e phi2 s1 run
+X80 inp vxp vss sky130_fd_pr__res_high_po w=2 l=10
+X3 vss s1 vxp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 mult=2 m=2
+.ends sh_channel
+.subckt sky130_fd_sc_hd__dlclkp_4 CLK GATE VGND VNB VPB VPWR GCLK
+X0 a_1_2 GATE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends sky130_fd_sc_hd__dlclkp_4
+"""
+
+
+def test_floating_nodes_follow_the_extraction_that_ran(tmp_path):
+    schematic = tmp_path / "sh.spice"
+    schematic.write_text(NETLIST)
+    simulated = tmp_path / "cells.spice"
+    simulated.write_text(EXTRACTED)
+    voltages = {"xdut.xch_a.vxp": 0.2, "xdut.xch_a.x80.rb": 0.3, "xdut.xgate.a_1_2": 0.7}
+    result = floating_nodes(voltages, VDD, 0.05, [schematic], [simulated])
+    assert result == [("xdut.xch_a.vxp", 0.2)]
+
+    # The schematic alone does not know the extraction's instances
+    with pytest.raises(WaveformError):
+        floating_nodes(voltages, VDD, 0.05, [schematic])
+
+
 def test_floating_nodes_refuse_an_unknown_instance(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST)
