@@ -11,9 +11,10 @@ xiv2 runb run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * where neither device alone conducts at every corner.
 xibn ib run vbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xibp ib runb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* The pin is pulled down behind the cut, since bias_gen leaves it open in
-* power-down and nothing else holds the net.
-xibd ib runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* bias_gen leaves the pin open in power-down, so it is pulled up to the
+* level of vbp. A pull-down put the supply across the cut, whose leakage
+* was 0.9 uA a channel at ff_hot on the drawn channel.
+xibd ib run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reference cuts and pull-downs
 xvr1 vr run vrl vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -111,7 +111,7 @@ CHANNEL = [
     ("xiv2", "p", "runb", "run", "vdd", "vdd", 1, 0.15),
     ("xibn", "nlvt", "ib", "run", "vbp", "vss", 4, 0.15),
     ("xibp", "plvt", "ib", "runb", "vbp", "vdd", 8, 0.35),
-    ("xibd", "n", "ib", "runb", "vss", "vss", 0.42, 0.15),
+    ("xibd", "p", "ib", "run", "vdd", "vdd", 0.42, 0.15),
     ("xvr1", "nlvt", "vr", "run", "vrl", "vss", 20, 0.15),
     ("xvr2", "nlvt", "vrl", "runb", "vss", "vss", 1, 0.15),
     ("xvg1", "nlvt", "vg", "run", "vgl", "vss", 2, 0.15),
@@ -152,7 +152,7 @@ XCM = "vdd vss vgp vgn vgl cmc cms vbp phi1 phi2 run runb"
 ROWS = [
     ("p", [("xota.xip xota.xin", "ABBA" * 8, 5)]),
     ("p", [
-        ("xota.xt", "", 6), ("xiv2", "", 1), ("xibp", "", 4),
+        ("xota.xt", "", 6), ("xiv2", "", 1), ("xibp", "", 4), ("xibd", "", 0.42),
     ]),
     ("p", [
         ("xota.xup xota.xun", "ABBA" * 12, 4.5), ("xota.xia xota.xib", "ABBA" * 4, 4), ("xota.xbd", "", 6),
@@ -189,7 +189,7 @@ ROWS = [
         ("xcm.xm1", "", 1), ("xcm.xmc", "", 4), ("xcm.xm2", "", 2), ("xcm.xf2", "", 1), ("xcm.xx2", "", 0.5),
         ("xcm.xz1", "", 0.42), ("xcm.xz2", "", 0.42), ("xcm.xz3", "", 0.42), ("xcm.xz4", "", 0.42),
         ("xcm.xz6", "", 0.42), ("xcm.xz5", "", 0.42),
-        ("xiv1", "", 0.42), ("xibn", "", 4), ("xibd", "", 0.42),
+        ("xiv1", "", 0.42), ("xibn", "", 4),
         ("xvr1", "", 5), ("xvr2", "", 1), ("xvg1", "", 2), ("xvg2", "", 1),
     ]),
     ("p", [
