@@ -328,11 +328,15 @@ layouts) unless the row says otherwise.
      - C1, C2 and C3 split into 0.25 pF units in a common-centroid core
        coupled the two halves through the array's routing, and the drawn
        channel missed channel_settling at ff_hot (-0.190%).
-     - Not fixed. The landed channel keeps one MIM a capacitor, placed
-       point-symmetrically in a ring of dummies
+     - Each capacitor is two 11.03 um units, point-symmetric about the centre
+       of a 4 by 3 core in a ring of 18 dummies. No wire runs under a unit,
+       every unit's plates leave sideways into lanes of their own half, and
+       vss lanes shield the ten capacitor nets from each other
        (doc/failures/sh-channel-unit-array-coupling.md).
-     - signoff run signoff/channel.toml on the split array (not landed).
-       The common-centroid array stays in the pending list.
+     - signoff run signoff/channel.toml on the unit array: -0.049% to 0.047%
+       over the four corners with SIGNOFF PASS (layout/README.md, run on
+       54b6304). Coupling from any p net to any n net fell from 77.3 to
+       28.8 fF.
    * - L3
      - major
      - powerdown's clock-running case powered down a sampler whose channels
