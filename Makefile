@@ -10,6 +10,7 @@ all: sim
 include rtl/rules.mk
 include flow/rules.mk
 include layout/rules.mk
+include runs/crossed/rules.mk
 
 # Python packages that the measurements, the model and the tests import
 setup: build/setup.stamp
