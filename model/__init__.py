@@ -1,0 +1,1 @@
+"""Behavioural model of the two interleaved channels, fitted to transistor runs."""
