@@ -30,7 +30,10 @@ def interleave(channels, signal, count=COUNT, rate=RATE, hold_time=HOLD_TIME):
         instants = edges[own] + channel.delay
         x = signal(instants)
         x_end = signal(instants + hold_time)
-        record[own] = channel.run(x, x_end, previous=channel.settled(x[0]))
+        # The record repeats, so a second pass from the first pass's last
+        # held value starts the memory in its steady state.
+        first = channel.run(x, x_end, previous=channel.settled(x[0]))
+        record[own] = channel.run(x, x_end, previous=first[-1])
     return record
 
 

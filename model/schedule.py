@@ -67,7 +67,7 @@ class Schedule:
     def clock_stop(self):
         """Just after the third falling edge after the step, so that the
         channel that sampled first after the step holds its second sample."""
-        return fall(self.step_slot + 3) + 2e-9
+        return fall(self.step_slot + 3) + 6e-9
 
     @property
     def sine_start(self):
