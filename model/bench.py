@@ -18,7 +18,7 @@ from sampler.waveform import WaveformError, crossings, load, vector
 
 from . import extract, noise, record
 from .channel import Channel
-from .schedule import FEEDTHROUGH_FREQUENCY, FULL_SCALE, Schedule, fall
+from .schedule import FEEDTHROUGH_FREQUENCY, Schedule
 
 ROOT = Path(__file__).resolve().parent.parent
 TRANSIENT_DECK = ROOT / "benches/model/transient.sp"
@@ -82,22 +82,26 @@ def echoed(text, name):
 
 
 def channels_from(waves, schedule, vdd):
-    """Both channels' parameters, in the order a, b, and the step's figures."""
+    """Each channel's parameters and samples, keyed a and b, and the start-up drift's time constant."""
     level = vdd / 2
     signal = schedule.input
     feedthrough = extract.feedthrough(waves, schedule.sine_start, schedule.stop - 1e-9, FEEDTHROUGH_FREQUENCY)
     first_level = schedule.level_slot(0)
     last_level = schedule.level_slot(len(schedule.levels))
 
-    # start-up drift at zero input, from the second sample of each channel on
-    taken = {name: extract.samples(waves, name, level) for name in ("a", "b")}
-    startup = {name: (found["slot"] >= 2) & (found["slot"] < first_level) for name, found in taken.items()}
-    drift_tau = extract.startup_drift({name: taken[name]["instant"][startup[name]] for name in taken},
-                                      {name: taken[name]["value"][startup[name]] for name in taken})
-    drift_start = min(taken[name]["instant"][startup[name]][0] for name in taken)
+    # start-up drift at zero input, from the second sample of each channel on,
+    # less the feedthrough of the first level into the last ones
+    everything = {name: extract.samples(waves, name, level) for name in ("a", "b")}
+    instants, values = {}, {}
+    for name, found in everything.items():
+        startup = (found["slot"] >= 2) & (found["slot"] < first_level)
+        instants[name] = found["instant"][startup]
+        change = signal(found["read"][startup]) - signal(instants[name])
+        values[name] = found["value"][startup] - feedthrough[name] * change
+    drift_tau = extract.startup_drift(instants, values)
+    drift_start = min(instants[name][0] for name in instants)
     fitted = {}
-    for name in ("a", "b"):
-        taken = extract.samples(waves, name, level)
+    for name, taken in everything.items():
         slots = taken["slot"]
 
         # static transfer and memory, from the levels
