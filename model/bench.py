@@ -1,8 +1,4 @@
-"""Model bench: fits both channels to one transistor run and prints the model's figures.
-
-Run as `python3 -m model.bench` by signoff, with SIGNOFF_DIR, _HEADER,
-_NETLIST, _VDD, _TEMP and, for a mismatch sample, _SEED set.
-"""
+"""Model bench: fits both channels to one transistor run and prints the model's figures."""
 
 import math
 import os

@@ -7,16 +7,7 @@ import numpy as np
 
 @dataclass(frozen=True)
 class Channel:
-    """Parameters of one channel.
-
-    The settled held value is offset + gain x + second x^2 + third x^3 for
-    a differential input x (V) at the sampling instant, which comes delay
-    (s) after the clock pin falls. A share memory of the previous held value
-    stays in the next one, the hold ends a share hold_error short of the
-    settled value, and the input change during the hold reaches the held
-    value times feedthrough. slew (V/s) and hold_tau (s) describe the hold
-    transient that hold_error comes from.
-    """
+    """Parameters of one channel, in V, s and V/s (model/README.md)."""
 
     offset: float
     gain: float
