@@ -73,4 +73,23 @@ The bench prints every parameter of both channels, and:
 | drift_tau_ns | time constant of the start-up drift |
 | transient_seconds, noise_seconds | ngspice's analysis time of each process |
 
-Run it with `signoff sim signoff/sampler.toml model --corner tt --samples 0`. The tests are in tests/test_model.py.
+Run it with `signoff sim signoff/sampler.toml model --corner tt --samples 0`. The tests are in tests/test_model.py (each function on signals with a known answer) and tests/test_model_bench.py (the whole fit on a synthetic channel pair).
+
+## Results
+
+`signoff sim signoff/sampler.toml model --corner C --samples 0`, extracted sh_channel, no mismatch:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sndr_db (with noise) | 47.5 | 48.6 | 45.6 |
+| sfdr_db (with noise) | 71.6 | 71.4 | 56.0 |
+| sndr_noiseless_db | 69.0 | 68.8 | 54.4 |
+| sfdr_noiseless_db | 69.4 | 72.1 | 55.5 |
+| agreement_mv | 0.051 | 0.035 | 0.025 |
+| noise_total_uv (kT/C, hold, reset) | 1087 (129, 697, 275) | 968 (123, 602, 249) | 1236 (138, 813, 307) |
+| third_a_per_v2, third_b_per_v2 | -0.0078, -0.0077 | -0.0069, -0.0046 | -0.038, -0.037 |
+| memory_a_ppm, memory_b_ppm | -120, -98 | -465, -472 | 27, -85 |
+| skew_ps | 1.5 | -8.6 | 5.2 |
+| ngspice analysis time, transient + noise (s) | 50.6 + 3.3 | 71.5 + 5.3 | 48.5 + 6.0 |
+
+Without noise the model agrees with the transistor sample40 bench on the same extracted channel: at tt sample40 reads 68.8 dB SNDR and 69.2 dB SFDR against the model's 69.0 and 69.4 dB, and at ff_hot both are set by the third-order term near 55 dB. With noise the estimate is about 1.1 mV rms a held value, which alone holds the SNDR near 48 dB. Most of it is the hold and reset noise of the OTA, not kT/C. The sndr row therefore stands or falls on the noise estimate and on the channel offset difference, which lands at fs/2. Two mismatch samples at tt read 42.3 and 46.4 dB with noise (43.8 and 52.9 dB without), with offset differences of 3.4 and 0.9 mV.
