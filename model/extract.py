@@ -6,6 +6,7 @@ from scipy.optimize import brentq, curve_fit
 from sampler import measure
 from sampler.waveform import WaveformError, at, crossings, vector
 
+
 def samples(waves, name, level):
     """Sampling instants, read instants and held values of one channel,
     with the clock edge (slot) that each sample belongs to."""
