@@ -15,7 +15,7 @@ and the value that the next stage reads at the end of the hold is
 where y[n-1] is the same channel's previous held value and x_end[n] is the input when the hold is read, 37 ns after the sampling instant. Channel A takes the even samples and channel B the odd ones, each at n / 40 MHz + delay.
 
 | Parameter | Printed as | Meaning | Taken from |
-|---|---|---|---|
+|---|---|---|---|---|
 | offset | offset_a_mv | settled held value at zero input | cubic fit over six DC levels |
 | gain, second, third | gain_a, second_a_per_v, third_a_per_v2 | static transfer | the same fit |
 | memory | memory_a_ppm | share of the previous held value left in the next | the same fit, from the level changes |
@@ -79,17 +79,17 @@ Run it with `signoff sim signoff/sampler.toml model --corner tt --samples 0`. Th
 
 `signoff sim signoff/sampler.toml model --corner C --samples 0`, extracted sh_channel, no mismatch:
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| sndr_db (with noise) | 47.5 | 48.6 | 45.6 |
-| sfdr_db (with noise) | 71.6 | 71.4 | 56.0 |
-| sndr_noiseless_db | 69.0 | 68.8 | 54.4 |
-| sfdr_noiseless_db | 69.4 | 72.1 | 55.5 |
-| agreement_mv | 0.051 | 0.035 | 0.025 |
-| noise_total_uv (kT/C, hold, reset) | 1087 (129, 697, 275) | 968 (123, 602, 249) | 1236 (138, 813, 307) |
-| third_a_per_v2, third_b_per_v2 | -0.0078, -0.0077 | -0.0069, -0.0046 | -0.038, -0.037 |
-| memory_a_ppm, memory_b_ppm | -120, -98 | -465, -472 | 27, -85 |
-| skew_ps | 1.5 | -8.6 | 5.2 |
-| ngspice analysis time, transient + noise (s) | 50.6 + 3.3 | 71.5 + 5.3 | 48.5 + 6.0 |
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| sndr_db (with noise) | 47.5 | 48.6 | 47.1 | 45.6 |
+| sfdr_db (with noise) | 71.6 | 71.4 | 61.5 | 56.0 |
+| sndr_noiseless_db | 69.0 | 68.8 | 60.4 | 54.4 |
+| sfdr_noiseless_db | 69.4 | 72.1 | 60.7 | 55.5 |
+| agreement_mv | 0.051 | 0.035 | 0.080 | 0.025 |
+| noise_total_uv (kT/C, hold, reset) | 1087 (129, 697, 275) | 968 (123, 602, 249) | 1124 (138, 695, 291) | 1236 (138, 813, 307) |
+| third_a_per_v2, third_b_per_v2 | -0.0078, -0.0077 | -0.0069, -0.0046 | -0.021, -0.021 | -0.038, -0.037 |
+| memory_a_ppm, memory_b_ppm | -120, -98 | -465, -472 | -364, -370 | 27, -85 |
+| skew_ps | 1.5 | -8.6 | -4.0 | 5.2 |
+| ngspice analysis time, transient + noise (s) | 50.6 + 3.3 | 71.5 + 5.3 | 60.8 + 3.5 | 48.5 + 6.0 |
 
-Without noise the model agrees with the transistor sample40 bench on the same extracted channel: at tt sample40 reads 68.8 dB SNDR and 69.2 dB SFDR against the model's 69.0 and 69.4 dB, and at ff_hot 55.1 and 56.0 dB against 54.4 and 55.5 dB, where the third-order term sets both. The feedthrough bench on the extracted channel reads -71.3 dB at tt, against the model's -72.0 dB. With noise the estimate is about 1.1 mV rms a held value, which alone holds the SNDR near 48 dB. Most of it is the hold and reset noise of the OTA, not kT/C. The sndr row therefore stands or falls on the noise estimate and on the channel offset difference, which lands at fs/2. Two mismatch samples at tt read 42.3 and 46.4 dB with noise (43.8 and 52.9 dB without), with offset differences of 3.4 and 0.9 mV.
+Without noise the model agrees with the transistor sample40 bench on the same extracted channel: at tt sample40 reads 68.8 dB SNDR and 69.2 dB SFDR against the model's 69.0 and 69.4 dB, and at ff_hot 55.1 and 56.0 dB against 54.4 and 55.5 dB, where the third-order term sets both. The feedthrough bench on the extracted channel reads -71.3 dB at tt, against the model's -72.0 dB. With noise the estimate is about 1.1 mV rms a held value, which alone holds the SNDR near 48 dB. Most of it is the hold and reset noise of the OTA, not kT/C. The sndr row therefore stands or falls on the noise estimate and on the channel offset difference, which lands at fs/2. Two mismatch samples at tt read 42.3 and 46.4 dB with noise (43.8 and 52.9 dB without), with offset differences of 3.4 and 0.9 mV. Two samples at ss_cold read 42.0 and 45.8 dB. There the channels' phi1e edges differ by 44 and 111 ps, and the reset memory grows to between -360 and -1770 ppm, so the first sample after a full-scale step is about 1 mV (0.28%) off its settled value.
