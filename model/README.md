@@ -92,4 +92,4 @@ Run it with `signoff sim signoff/sampler.toml model --corner tt --samples 0`. Th
 | skew_ps | 1.5 | -8.6 | -4.0 | 5.2 |
 | ngspice analysis time, transient + noise (s) | 50.6 + 3.3 | 71.5 + 5.3 | 60.8 + 3.5 | 48.5 + 6.0 |
 
-Without noise the model agrees with the transistor sample40 bench on the same extracted channel: at tt sample40 reads 68.8 dB SNDR and 69.2 dB SFDR against the model's 69.0 and 69.4 dB, and at ff_hot 55.1 and 56.0 dB against 54.4 and 55.5 dB, where the third-order term sets both. The feedthrough bench on the extracted channel reads -71.3 dB at tt, against the model's -72.0 dB. With noise the estimate is about 1.1 mV rms a held value, which alone holds the SNDR near 48 dB. Most of it is the hold and reset noise of the OTA, not kT/C. The sndr row therefore stands or falls on the noise estimate and on the channel offset difference, which lands at fs/2. Two mismatch samples at tt read 42.3 and 46.4 dB with noise (43.8 and 52.9 dB without), with offset differences of 3.4 and 0.9 mV. Two samples at ss_cold read 42.0 and 45.8 dB. There the channels' phi1e edges differ by 44 and 111 ps, and the reset memory grows to between -360 and -1770 ppm, so the first sample after a full-scale step is about 1 mV (0.28%) off its settled value.
+Without noise the model agrees with the transistor sample40 bench on the same extracted channel: at tt sample40 reads 68.8 dB SNDR and 69.2 dB SFDR against the model's 69.0 and 69.4 dB, and at ff_hot 55.1 and 56.0 dB against 54.4 and 55.5 dB, where the third-order term sets both. The feedthrough bench on the extracted channel reads -71.3 dB at tt, against the model's -72.0 dB. With noise the estimate is about 1.1 mV rms a held value, which alone holds the SNDR near 48 dB. Most of it is the hold and reset noise of the OTA, not kT/C. The sndr row therefore stands or falls on the noise estimate and on the channel offset difference, which lands at fs/2. Two mismatch samples at tt read 42.3 and 46.4 dB with noise (43.8 and 52.9 dB without), with offset differences of 3.4 and 0.9 mV. Two samples at ss_cold read 42.0 and 45.8 dB. There the skew is -44 and -111 ps (in the second sample the phi1e edges themselves are 117 ps apart), and the reset memory grows to between -360 and -1770 ppm, so the first sample after a full-scale step is about 1 mV (0.28%) off its settled value.
