@@ -21,14 +21,14 @@ build/setup.stamp: requirements.txt
 
 # Whole sampler at typical, 40 MS/s, 9.375 MHz full-scale input. A missed
 # row is printed but does not stop make, while a failed run does.
-sim: setup build/rtl/controller.vvp
+sim: setup build/rtl/controller.vvp layout kit
 	$(PYTHON) -m sampler.simulate signoff/sampler.toml sample40 tt
 	$(PYTHON) -m sampler.plot $(SAMPLE40_RUN)/sample40.dat build/sample40_tt.png
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup build/rtl/controller.vvp layout
+signoff: setup build/rtl/controller.vvp layout kit
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit $$?; \

@@ -23,7 +23,7 @@ build/extracted/sh_channel.spice: build/layout/sh_channel.gds $(LAYOUT_CELLS:%=b
 	signoff extract signoff/channel.toml sh_channel
 
 build/layout/sh_channel_merged.spice: build/extracted/sh_channel.spice layout/merge_fingers.py
-	python3 layout/merge_fingers.py $< $@
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 # Kit logic cells, likewise from Magic's extraction with merged fingers
 KIT_CELLS := and2_1 buf_2 clkbuf_4 clkinv_2 dfrbp_1 dlclkp_4 inv_2 inv_4 nand2_4 nand2_8 nand3_1 nand3_4
@@ -37,4 +37,4 @@ $(KIT_EXTRACTED) &:
 
 build/kit/%.spice: build/extracted/%.spice layout/merge_fingers.py
 	@mkdir -p $(@D)
-	python3 layout/merge_fingers.py $< $@
+	$(PYTHON) layout/merge_fingers.py $< $@

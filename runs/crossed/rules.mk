@@ -4,5 +4,5 @@
 CROSSED_CORES ?= 5,6,7
 
 .PHONY: crossed
-crossed: setup build/rtl/controller.vvp layout
+crossed: setup build/rtl/controller.vvp layout kit
 	$(PYTHON) runs/crossed/crossed.py run --cores $(CROSSED_CORES)
