@@ -8,11 +8,24 @@ from pathlib import Path
 PATTERN = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 
 
+# Logs that are not ngspice's: a command bench's own output and a post script's
+NOT_NGSPICE = ("command.log", "post.log")
+
+
+def ngspice_logs(root):
+    """A deck's run.log, and the logs of the ngspice runs that a command bench starts."""
+    for log in sorted(Path(root).glob("**/spec/*/**/*.log")):
+        if log.name in NOT_NGSPICE:
+            continue
+        if log.name == "run.log" or (log.parent / "command.log").exists():
+            yield log
+
+
 def bench_times(root):
     """{bench: [(seconds, log)]} and the logs with no analysis time."""
     times = defaultdict(list)
     missing = []
-    for log in sorted(Path(root).glob("**/spec/*/**/run.log")):
+    for log in ngspice_logs(root):
         parts = log.parts
         bench = parts[parts.index("spec") + 1]
         found = PATTERN.findall(log.read_text(errors="replace"))

@@ -42,3 +42,23 @@ def test_a_log_without_a_time_fails(tmp_path, capsys):
 
 def test_no_logs_fail(tmp_path, capsys):
     assert cputime.main(["cputime", str(tmp_path)]) == 1
+
+
+def test_a_command_bench_counts_each_ngspice_log(tmp_path, capsys):
+    folder = tmp_path / "sampler" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("sndr_db = 47.5\n")
+    (folder / "transient.log").write_text("Total analysis time (seconds) = 50.5\n")
+    (folder / "noise.log").write_text("Total analysis time (seconds) = 3.5\n")
+    assert cputime.main(["cputime", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "model" in out and "total: 2 runs, 0.9 CPU minutes" in out
+
+
+def test_a_command_bench_log_without_a_time_fails(tmp_path, capsys):
+    folder = tmp_path / "sampler" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("sndr_db = 47.5\n")
+    (folder / "noise.log").write_text("Error: no such vector\n")
+    assert cputime.main(["cputime", str(tmp_path)]) == 1
+    assert "no analysis time in" in capsys.readouterr().out
