@@ -6,10 +6,14 @@ reading and hand calculation before any circuit was drawn. Rows R1 to R4 are
 the cases of a second reading of the plan against the specification, and
 RV1 to RV10 those of the review of the first whole circuit. Each row gives
 the failing case, how bad it is, what the design does about it, and the run
-that shows the fix. The last column says what that run shows today. Figures
-come from the clean-clone CI run named in the README's results table (every
-block a schematic in signoff/sampler.toml, the kit cells from their extracted
-layouts) unless the row says otherwise.
+that shows the fix. Rows L1 to L5 come from drawing the channel and running
+the whole circuit on it, and rows C1 and C2 from running each block at the
+crossed corners. The last column says what that run shows today. In rows DR1
+to RV10 and L3, "today" means the clean-clone CI run on commit f8aad44, in
+which every block of signoff/sampler.toml was a schematic and the kit cells
+came from their extracted layouts. Rows L1, L4, L5, C1 and C2 give the later
+run that they name. The README's results table gives every row on the
+extracted channel next to the schematic figures.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +54,7 @@ layouts) unless the row says otherwise.
        10 mV of ground. The datasheet gives the power-down input load.
      - powerdown at every corner, clock running with a full-scale sine and
        clock stopped with the input at its common mode. Every node of the
-       project's own cells is checked, not a hand-made list. Today no node is more than 50 mV from a rail at any corner in either case. The first run found the channels' ib pins and one bias cascode node floating, now pulled down (doc/failures/powerdown-floating-bias-nodes.md).
+       project's own cells is checked, not a hand-made list. Today no node is more than 50 mV from a rail at any corner in either case. The first run found the channels' ib pins and one bias cascode node floating, then pulled down (doc/failures/powerdown-floating-bias-nodes.md). The ib pins are now pulled up instead, so that the bias cut leaks nothing (row L5).
    * - DR4
      - critical
      - Supply ramp with en high. A controller reset only by en starts with
@@ -346,4 +350,45 @@ layouts) unless the row says otherwise.
        before each case (doc/failures/powerdown-idle-before-first-case.md).
      - powerdown at every corner. Today 4.44 uA at ff_hot and no floating
        node at any corner.
-
+   * - L4
+     - major
+     - With Magic's extraction of the channel in the whole circuit, one
+       settle run took 1.7 times the schematic's CPU, which put the CI near
+       270 CPU minutes and wake at ff_hot near 14 minutes.
+     - layout/merge_fingers.py writes each device's fingers back as one
+       instance with m and mult equal to the finger count, for the channel
+       and for the kit logic cells, which hold about half of the whole
+       circuit's transistors. wake's unused clock source no longer runs, and
+       offset and wake_ramp solve with KLU (layout/README.md).
+     - CI_CPU_TODAY
+   * - L5
+     - major
+     - On the extracted channel the power-down current at ff_hot rose from
+       4.44 to 5.84 uA, because the drawn fingers of the bias cut's lvt
+       devices leak more than the schematic's single devices, and the cut
+       had the whole supply across it.
+     - The ib pin is pulled up behind the cut in power-down, so the cut has
+       no voltage across it (doc/failures/sh-channel-bias-cut-leakage.md).
+     - powerdown at every corner on the extracted channel. PD_TODAY
+   * - C1
+     - critical
+     - At ss with low passives (ss_cold_lowrc, ss_hot_lowrc) the supply
+       detector tripped at 1.28 to 1.30 V, so bias_ok never rose at 1.25 V
+       and the sampler never started. At ff_hot with high passives it
+       tripped at 1.13 V, and at fs_hot_hv bias_ok pulsed once at 0.77 V on
+       the 10 us ramp. The detector's reference followed the constant-gm
+       current, which follows the poly resistance, and the locked corners
+       pair the slow transistors with high resistance only.
+     - C1_FIX
+     - C1_TODAY
+   * - C2
+     - major
+     - The drawn channel missed channel_settling at ff_hot_lv (0.139%) and
+       fs_hot_hv (0.233%), because the output PMOS cascode xqp leaves
+       saturation in hold at the fast corners with the least headroom.
+     - Not fixed. It is the headroom fault of RV2, whose rows hold_gain and
+       reset_gain stay in the pending list, and it is listed there as
+       crossed_channel_settling.
+     - make crossed (runs/crossed/README.md), outside CI, on commit 2a6fc98.
+       The whole-circuit settle of that run, on the schematic channel, met
+       its row at both corners.

@@ -76,7 +76,9 @@ The project needs the tools of the machine it was built on: ngspice 45 with d_co
 | Command | What it does |
 |---|---|
 | `make sim` | Installs the Python packages, builds the controller, runs the whole sampler at typical (40 MS/s, 9.375 MHz full-scale input), prints SNDR, power and the other sample40 figures, and writes build/sample40_tt.png |
-| `make layout` | Draws the channel (build/layout/sh_channel.gds) and writes the schematics that LVS compares it with |
+| `make layout` | Draws the channel (build/layout/sh_channel.gds), writes the schematics that LVS compares it with, and extracts it (LVS first) into the netlist that the whole circuit simulates |
+| `make kit` | Extracts the kit logic cells that the decks use, with their fingers merged as for the channel |
+| `make crossed` | Runs each block's shortest bench at the crossed corners, outside CI (runs/crossed/README.md) |
 | `make test` | Runs the measurement tests (pytest), then `signoff run` on every configuration in signoff/ |
 | `make datasheet` | Writes doc/datasheet.md from the last sign-off run |
 
@@ -97,4 +99,6 @@ When a row misses, `make sim` still finishes. It prints each figure, names every
 | doc/ | Design review, the generated datasheet tables, the results plot and one note per design failure met |
 | runs/attempts/ | Records of the design attempts on rows that are still missed |
 | flow/ | The controller through the stock OpenROAD flow on sky130hd, as `make flow` |
-| layout/ | The drawn channel: one klayout.db script, its make rules and notes |
+| layout/ | The drawn channel: one klayout.db script, the finger merge of extracted netlists, its make rules and notes |
+| model/ | The behavioural model of both channels and its command bench, which fits every parameter to one transistor run (model/README.md) |
+| runs/crossed/ | Each block's shortest bench at corners that cross the locked ones, run by `make crossed` outside CI, and its record |
