@@ -90,30 +90,77 @@ xmsin hsn hs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xmsip hsn hs vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * supply detector
-* sg rises once 0.57 vdda passes the gate drop of a long lvt nmos at 5 uA,
-* which moves by under 1% over the corners, so the threshold sits at 1.20 to
-* 1.23 V. bias_ok waits for it because the held value moves with the supply.
-xrst vdda sdiv vss sky130_fd_pr__res_high_po w=0.35 l=215
-xrsb1 sdiv shy vss sky130_fd_pr__res_high_po w=0.35 l=318
-xrsb2 shy vss vss sky130_fd_pr__res_high_po w=0.35 l=17.5
+* sg rises once vdd minus a ptat drop exceeds 0.93 of a pnp's VBE. The sum
+* is a bandgap voltage, so neither the poly nor the mos corner moves it by
+* more than a few percent. bias_ok waits for it because the held value moves
+* with the supply.
+* The detector senses vdd through its own switch, not vdda, because the
+* header's drop differs by up to 70 mV between corners.
+xmssw vdds en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ptat drop, half the core current through 17 core resistors
+* These are unit copies of xrcore, so the drop tracks nr including the
+* contact resistance. One long resistor of the same value left a 30 mV
+* temperature slope in the threshold.
+xrst1 vdds st1 vss sky130_fd_pr__res_high_po w=1 l=13.2
+xrst2 st1 st2 vss sky130_fd_pr__res_high_po w=1 l=13.2
+xrst3 st2 st3 vss sky130_fd_pr__res_high_po w=1 l=13.2
+xrst4 st3 st4 vss sky130_fd_pr__res_high_po w=1 l=13.2
+xrst5 st4 st5 vss sky130_fd_pr__res_high_po w=1 l=13.2
+xrst6 st5 st6 vss sky130_fd_pr__res_high_po w=1 l=13.2
+xrst7 st6 st7 vss sky130_fd_pr__res_high_po w=1 l=13.2
+xrst8 st7 st8 vss sky130_fd_pr__res_high_po w=1 l=13.2
+xrst9 st8 st9 vss sky130_fd_pr__res_high_po w=1 l=13.2
+xrst10 st9 st10 vss sky130_fd_pr__res_high_po w=1 l=13.2
+xrst11 st10 st11 vss sky130_fd_pr__res_high_po w=1 l=13.2
+xrst12 st11 st12 vss sky130_fd_pr__res_high_po w=1 l=13.2
+xrst13 st12 st13 vss sky130_fd_pr__res_high_po w=1 l=13.2
+xrst14 st13 st14 vss sky130_fd_pr__res_high_po w=1 l=13.2
+xrst15 st14 st15 vss sky130_fd_pr__res_high_po w=1 l=13.2
+xrst16 st15 st16 vss sky130_fd_pr__res_high_po w=1 l=13.2
+xrst17 st16 sdiv vss sky130_fd_pr__res_high_po w=1 l=13.2
+
+* half replica of xmcn2 and xrcore, so half the core current at any corner
+xmsj sdiv vbn sjs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrsj1 sjs sj1 vss sky130_fd_pr__res_high_po w=1 l=13.2
+xrsj2 sj1 vss vss sky130_fd_pr__res_high_po w=1 l=13.2
 
 * hysteresis, about 20 mV
-xmshy shy sc2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsh1 sdiv vbn shm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.7 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsh2 shm sbad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* reference and comparator
-xmsrp sref vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsrn sref sref vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* reference, 0.93 VBE
+* The pnp is fed from vdds, not from a core mirror, so sref is already near
+* its value while vdda is too low for the core. The 0.93 divider brings the
+* bandgap sum down from about 1.30 V to the 1.21 V we want.
+xrsf vdds sbe vss sky130_fd_pr__res_high_po w=0.35 l=70
+xqsr vss vss sbe sky130_fd_pr__pnp_05v5_W0p68L0p68
+xrsb1 sbe sref vss sky130_fd_pr__res_xhigh_po w=0.35 l=18
+xrsb2 sref vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=130
+
+* comparator
 xmst stail vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsi1 sd1 sdiv stail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsi2 sc1 sref stail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsi1 sd1 sref stail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsi2 sc1 sdiv stail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsl1 sd1 sd1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsl2 sc1 sd1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms2p sc2 sc1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms2n sc2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output inverter
-xmsgn sg sc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmsgp sg sc2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* second stage, sc2 high when sdiv wins
+* sref drives the diode side, so a good reading needs xmsi2 to pull sc1 down
+* against the mirror.
+xms2p sc2 vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.8 l=2 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xms2n sc2 sc1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output inverters
+xmsbn sbad sc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsbp sbad sc2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* sg is a NAND with en_i, so that it sits at vdd in power-down and the
+* bias_ok stack below it is held at vss.
+xmsgn2 sg en_i sgm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsgn sgm sbad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsgp sg sbad vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmsgp2 sg en_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * power-down clamps
 xmsrpd sref en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -130,7 +177,17 @@ xmgp4 z sg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26
 xmgn1 z xn zm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmgn2 zm h zm2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmgn3 zm2 hsn zm3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmgn4 zm3 sg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmgn4 zm3 sg zm4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* glitch filter: z falls through a 1 uA core copy against 35 fF
+* While vr settles after en, the switch replica reads bad for 5 to 100 ns
+* after the other detectors already read good. z must stay low for 15 to 85
+* ns before the Schmitt trigger takes it, so that window gives no edge. The
+* capacitor goes to vdd, not vss, so that z follows a supply ramp and never
+* reads good before its pull-ups can conduct.
+xmgn5 zm4 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgn5pd zm4 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcz z vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * schmitt inverter, so a slow supply ramp gives one clean edge
 * In power-down the feedback pmos alone would leave tp one threshold above vss.
@@ -194,6 +251,7 @@ cw6 hd vss 3f
 cw7 g vss 2f
 cw27 hs vss 3f
 cw28 sdiv vss 5f
+cw33 sbe vss 3f
 cw29 sref vss 3f
 cw30 sc1 vss 3f
 cw31 sc2 vss 3f

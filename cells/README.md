@@ -64,9 +64,11 @@ bias_ok is the AND of four detectors, through a Schmitt trigger and a buffer:
 | Current | A copy of the core's NMOS current (5 uA) beats a resistor from vdd, about half the final current | keeps bias_ok low before the core runs |
 | Diode pair | vdd exceeds one PMOS diode drop plus one NMOS gate drop | headroom of the input pair |
 | Switch replica | An lvt NMOS with its source on vr and its gate on vdda passes 1 uA, about 0.2 V of overdrive | headroom of the channel switches, and Vr settled after en |
-| Supply | A divided vdda (about 0.57 of it) exceeds the gate drop of a long lvt NMOS at a 5 uA copy of the core current | sets the threshold at every corner |
+| Supply | vdd minus a PTAT drop (8.5 times the core's drop across its resistor) exceeds 0.93 of a pnp's VBE | sets the threshold at every corner |
 
-The held value moves with the supply, because the OTA's hold gain rises with headroom, so bias_ok must wait until the supply is close to its working range and not only until the bias can run. The supply detector is a comparator. Its reference is an nfet_01v8_lvt of 3/4 um, diode-connected, at a copy of the core current. The core current rises with temperature about as fast as the threshold voltage falls, so the gate drop is 0.69 V within 0.5% over the four corners, and the threshold on the 10 us ramp lies between 1.21 and 1.23 V. The divider sits on vdda and its lower leg has a short section that an NMOS shorts while the comparator reads low, which gives about 20 mV of hysteresis. A second stage and an inverter make the output rail to rail.
+The held value moves with the supply, because the OTA's hold gain rises with headroom, so bias_ok must wait until the supply is close to its working range and not only until the bias can run. The supply detector compares two nodes on vdds, a copy of vdd behind a small PMOS switch (vdd rather than vdda, because the header's drop differs by up to 70 mV between corners). sdiv is vdds less a PTAT drop: half the core current, taken by a half replica of n2 and its resistor, flows through 17 unit copies of the core resistor, so the drop is 8.5 times nr (the core's drop across its resistor) at any resistor corner. sref is 0.93 of the VBE of a pnp_05v5_W0p68L0p68, fed from vdds through a resistor. The threshold is then 0.93 (VBE + 9.1 nr), a bandgap sum, and it moves only with the spread of nr itself, about 8% between ss and ff. It lies between 1.17 and 1.24 V at the locked corners and at the crossed corners of runs/crossed (table below and doc/failures/bias-ok-crossed-passives.md). The resistor copies must stay units, because one long resistor of the same value has a smaller share of contact resistance and leaves a 30 mV temperature slope. A small extra sink on sdiv is on while the comparator reads low, which gives about 20 mV of hysteresis. sref drives the diode side of the comparator and sdiv the output side, so a "good" reading needs sdiv's device to pull the output down against the mirror. A second stage and two inverters make the output rail to rail.
+
+The four detectors feed a NAND whose output z falls through a 1 uA core copy against 35 fF, so every detector must read good for 15 to 85 ns before the Schmitt trigger follows. After en, vr rises, overshoots and settles, and the switch replica reads good on the way up and bad during the overshoot. Without the delay bias_ok gives three edges there at most corners. The capacitor goes to vdd, so z follows a supply ramp instead of holding bias_ok high before the pull-ups can conduct.
 
 The current detector's pull-up is a resistor, not a current copy, so below about 0.8 V, where every device is subthreshold, it still reads the core as off and bias_ok stays low.
 
@@ -74,7 +76,7 @@ The first valid sample after a supply ramp still carries the OTA's supply sensit
 
 ### Power-down
 
-With en low the header is off, vdda and every analog node are pulled to vss, vr and vg are grounded, the sinks' gates sit at vss (so ib_a and ib_b float up to the channels' own pull-ups), and bias_ok is low. The startup bench reads the supply current from a transient with en low.
+With en low the header and the supply detector's own switch are off, vdda and every analog node are pulled to vss, vr and vg are grounded, the sinks' gates sit at vss (so ib_a and ib_b float up to the channels' own pull-ups), and bias_ok is low. The startup bench reads the supply current from a transient with en low.
 
 ### Results
 
@@ -101,7 +103,7 @@ A start-up time of 0 means ib_a was already within 1% of its final value when vd
 
 The supply current includes the buffer's share of the switched Vr load. At tt it is 175 uA, or 0.24 mW, of which the supply detector takes about 10 uA. The sink current moves by 2.7% from 1.25 to 1.45 V at tt (dc sweep).
 
-The threshold's mismatch is not simulated. From the kit's mismatch parameters the comparator's input pair, mirror and reference give about 3.6 mV of input offset (one sigma), or about 6 mV at the supply, so the 1 ms threshold at ss_cold stays about 17 mV below 1.25 V at three sigma.
+The threshold's mismatch is not simulated. The estimate for the earlier detector (3.6 mV at the comparator's input, one sigma) has not been redone for the pnp, the 0.93 divider and the resistor copies. The comparator's input now maps one to one onto the supply, where the earlier divider scaled it by 1.75.
 
 The Vr buffer's loop, from benches/vr_loop.sp (vr_loop), `signoff sim signoff/sampler.toml vr_loop --corner C`, schematic. The bench breaks the loop at vr_sense with a 1 GH choke and a 1 F injection capacitor, and loads vr with the top level's wiring and two channels whose phases are held in track or hold. The table gives the worst of three loads: both channels in track (C1 of both halves of both channels through the Vr switches), channel A alone, and neither. Both channels in track is the worst at every corner.
 

@@ -5,3 +5,5 @@ The three detectors behind bias_ok (current, diode pair, switch replica) all fir
 Fix: a fourth condition, a comparator between 0.57 vdda (a poly divider with about 20 mV of hysteresis) and the gate drop of a long lvt NMOS at a copy of the core current, which moves by under 1% over the corners and 0 to 70 C. bias_ok now rises at 1.20 to 1.21 V on the 1 ms ramp at every corner, and the first valid sample after the 10 us ramp is 0.058% off at tt (startup_slow at every corner, and the ramp case of the wake bench at tt). No threshold below the 1.25 V minimum supply can cover ff_hot with this OTA, so that corner stays open until the hold gain rises.
 
 The old detectors also let bias_ok pulse high for about 20 ns at tt after en and after the 0.1 us ramp, before the switch replica had settled (startup at tt now counts the edges of each case, and reads 3 and 3 on the old cell). The supply detector settles after the replica at tt, and the same count reads 1 in every case at every corner.
+
+The crossed corners later showed that this reference follows the poly resistor corner, which the locked corners never cross against the transistors. The detector was replaced by a bandgap comparison (bias-ok-crossed-passives.md).
