@@ -125,7 +125,7 @@ xmsj sdiv vbn sjs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.5
 xrsj1 sjs sj1 vss sky130_fd_pr__res_high_po w=1 l=13.2
 xrsj2 sj1 vss vss sky130_fd_pr__res_high_po w=1 l=13.2
 
-* hysteresis, about 20 mV
+* hysteresis, 20 to 35 mV
 xmsh1 sdiv vbn shm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.7 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsh2 shm sbad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

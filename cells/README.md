@@ -66,13 +66,13 @@ bias_ok is the AND of four detectors, through a Schmitt trigger and a buffer:
 | Switch replica | An lvt NMOS with its source on vr and its gate on vdda passes 1 uA, about 0.2 V of overdrive | headroom of the channel switches, and Vr settled after en |
 | Supply | vdd minus a PTAT drop (8.5 times the core's drop across its resistor) exceeds 0.93 of a pnp's VBE | sets the threshold at every corner |
 
-The held value moves with the supply, because the OTA's hold gain rises with headroom, so bias_ok must wait until the supply is close to its working range and not only until the bias can run. The supply detector compares two nodes on vdds, a copy of vdd behind a small PMOS switch (vdd rather than vdda, because the header's drop differs by up to 70 mV between corners). sdiv is vdds less a PTAT drop: half the core current, taken by a half replica of n2 and its resistor, flows through 17 unit copies of the core resistor, so the drop is 8.5 times nr (the core's drop across its resistor) at any resistor corner. sref is 0.93 of the VBE of a pnp_05v5_W0p68L0p68, fed from vdds through a resistor. The threshold is then 0.93 (VBE + 9.1 nr), a bandgap sum, and it moves only with the spread of nr itself, about 8% between ss and ff. It lies between 1.17 and 1.24 V at the locked corners and at the crossed corners of runs/crossed (table below and doc/failures/bias-ok-crossed-passives.md). The resistor copies must stay units, because one long resistor of the same value has a smaller share of contact resistance and leaves a 30 mV temperature slope. A small extra sink on sdiv is on while the comparator reads low, which gives about 20 mV of hysteresis. sref drives the diode side of the comparator and sdiv the output side, so a "good" reading needs sdiv's device to pull the output down against the mirror. A second stage and two inverters make the output rail to rail.
+The held value moves with the supply, because the OTA's hold gain rises with headroom, so bias_ok must wait until the supply is close to its working range and not only until the bias can run. The supply detector compares two nodes on vdds, a copy of vdd behind a small PMOS switch (vdd rather than vdda, because the header's drop differs by up to 70 mV between corners). sdiv is vdds less a PTAT drop: half the core current, taken by a half replica of n2 and its resistor, flows through 17 unit copies of the core resistor, so the drop is 8.5 times nr (the core's drop across its resistor) at any resistor corner. sref is 0.93 of the VBE of a pnp_05v5_W0p68L0p68, fed from vdds through a resistor. The threshold is then 0.93 (VBE + 9.1 nr), a bandgap sum, and it moves only with the spread of nr itself, about 8% between ss and ff. It lies between 1.17 and 1.24 V at the locked corners and at the crossed corners of runs/crossed (table below and doc/failures/bias-ok-crossed-passives.md). The resistor copies must stay units, because one long resistor of the same value has a smaller share of contact resistance and leaves a 30 mV temperature slope. A small extra sink on sdiv is on while the comparator reads low, which gives 20 to 35 mV of hysteresis. sref drives the diode side of the comparator and sdiv the output side, so a "good" reading needs sdiv's device to pull the output down against the mirror. A second stage and two inverters make the output rail to rail.
 
 The four detectors feed a NAND whose output z falls through a 1 uA core copy against 35 fF, so every detector must read good for 15 to 85 ns before the Schmitt trigger follows. After en, vr rises, overshoots and settles, and the switch replica reads good on the way up and bad during the overshoot. Without the delay bias_ok gives three edges there at most corners. The capacitor goes to vdd, so z follows a supply ramp instead of holding bias_ok high before the pull-ups can conduct.
 
 The current detector's pull-up is a resistor, not a current copy, so below about 0.8 V, where every device is subthreshold, it still reads the core as off and bias_ok stays low.
 
-The first valid sample after a supply ramp still carries the OTA's supply sensitivity. With the old bias_ok (near 1.05 V), the samples of the 10 us ramp stayed within 0.1% of their final value only above 1.27 V at tt and 1.43 V at ff_hot (the wake bench at tt and ff_hot, earlier bias_gen). valid rises about 600 ns, or 80 mV of that ramp, after bias_ok, so with the supply detector tt passes with 0.058% (the ramp case of the wake bench at tt, clean-clone CI run). ff_hot cannot pass until the hold gain rises, because its threshold must stay below the 1.25 V minimum supply. On a ramp much slower than 10 us the first valid sample comes at the threshold itself, which the same samples put at about 0.2% off at tt.
+The first valid sample after a supply ramp still carries the OTA's supply sensitivity. With the old bias_ok (near 1.05 V), the samples of the 10 us ramp stayed within 0.1% of their final value only above 1.27 V at tt and 1.43 V at ff_hot (the wake bench at tt and ff_hot, earlier bias_gen). valid rises about 600 ns, or 80 mV of that ramp, after bias_ok, so with the first supply detector tt passed with 0.058% (the ramp case of the wake bench at tt, clean-clone CI run). The present tree reads 0.313% there with that detector and 0.267% with the bandgap detector (wake at tt, schematic), so valid_after_settling now misses at tt as well. ff_hot cannot pass until the hold gain rises, because its threshold must stay below the 1.25 V minimum supply. On a ramp much slower than 10 us the first valid sample comes at the threshold itself, which the same samples put at about 0.2% off at tt.
 
 ### Power-down
 
@@ -85,23 +85,25 @@ Figures from benches/startup.sp (startup) and benches/startup_slow.sp (startup_s
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Sink current ib_a (uA) | 19.65 | 15.30 | 18.63 | 26.62 |
-| Start-up after en (ns) | 116 | 159 | 141 | 102 |
-| Start-up after 0.1 us ramp (ns) | 92 | 141 | 121 | 68 |
+| Start-up after en (ns) | 113 | 178 | 150 | 100 |
+| Start-up after 0.1 us ramp (ns) | 93 | 149 | 130 | 68 |
 | Start-up after 10 us ramp (ns) | 0 | 0 | 0 | 0 |
-| Vr at the end of a track, both channels at 40 MS/s (mV) | 329.1 | 326.3 | 317.6 | 333.8 |
+| Vr at the end of a track, both channels at 40 MS/s (mV) | 329.2 | 326.6 | 317.8 | 334.0 |
 | Vr unloaded, 1.25 and 1.45 V (mV) | 314 / 334 | 321 / 341 | 313 / 333 | 314 / 332 |
-| Vg at the end of a track (mV) | 248.1 | 226.0 | 227.0 | 267.7 |
-| Supply current, enabled (uA) | 175 | 139 | 155 | 228 |
-| Supply current, power-down (uA) | 0.0005 | 0.00003 | 0.0009 | 0.047 |
-| bias_ok threshold, 10 us ramp (mV) | 1210 | 1228 | 1219 | 1217 |
-| bias_ok threshold, 1 ms ramp (mV) | 1197 | 1214 | 1205 | 1206 |
-| bias_ok falling threshold, dc sweep (mV) | 1177 | 1195 | 1183 | 1187 |
-| ib_a when bias_ok rises on the 1 ms ramp (% of final) | 97.0 | 98.4 | 98.5 | 96.2 |
-| bias_ok ahead of ib_a within 1%, after en (ns) | 49 | 3 | 21 | 54 |
+| Vg at the end of a track (mV) | 248.4 | 226.4 | 227.3 | 268.0 |
+| Supply current, enabled (uA) | 180 | 142 | 160 | 236 |
+| Supply current, power-down (uA) | 0.0007 | 0.00003 | 0.0011 | 0.073 |
+| bias_ok threshold, 10 us ramp (mV) | 1216 | 1201 | 1194 | 1238 |
+| bias_ok threshold, 1 ms ramp (mV) | 1198 | 1176 | 1174 | 1225 |
+| bias_ok falling threshold, dc sweep (mV) | 1173 | 1175 | 1151 | 1191 |
+| ib_a when bias_ok rises on the 1 ms ramp (% of final) | 97.2 | 96.3 | 97.4 | 96.9 |
+| bias_ok after en (ns) | 105 | 241 | 175 | 28 |
 
-A start-up time of 0 means ib_a was already within 1% of its final value when vdd reached 99% of its own. The unloaded Vr row and the falling threshold come from dc sweeps of bias_gen alone in a scratch deck, not from a signoff bench. bias_ok rises exactly once after en and on every ramp (the startup benches count the edges of each case). On the 0.1 us ramp it rises after the supply is complete (the startup bench prints the supply at that moment). On a slow ramp ib_a keeps following vdd by a few percent, so bias_ok is ahead of it there (up to 0.9 us on the 10 us ramp at ff_hot).
+At the eleven crossed corners of runs/crossed the threshold lies between 1200 and 1237 mV on the 10 us ramp and between 1176 and 1225 mV on the 1 ms ramp, with one edge in every case (doc/failures/bias-ok-crossed-passives.md).
 
-The supply current includes the buffer's share of the switched Vr load. At tt it is 175 uA, or 0.24 mW, of which the supply detector takes about 10 uA. The sink current moves by 2.7% from 1.25 to 1.45 V at tt (dc sweep).
+A start-up time of 0 means ib_a was already within 1% of its final value when vdd reached 99% of its own. The unloaded Vr row and the falling threshold come from dc sweeps of bias_gen alone in plain ngspice runs, not from a signoff bench, and the unloaded Vr row predates the present supply detector. At ss_cold the diode pair (about 1177 mV there) sets bias_ok, so it has no hysteresis at that corner. Vr and Vg sit 0.1 to 0.4 mV higher than with the earlier detector, whose divider loaded vdda. bias_ok rises exactly once after en and on every ramp (the startup benches count the edges of each case). On the 0.1 us ramp it rises after the supply is complete (the startup bench prints the supply at that moment). On a slow ramp ib_a keeps following vdd by a few percent, so bias_ok is ahead of it there (up to 0.9 us on the 10 us ramp at ff_hot).
+
+The supply current includes the buffer's share of the switched Vr load. At tt it is 180 uA, or 0.24 mW, of which the supply detector takes about 15 uA. The sink current moves by 2.7% from 1.25 to 1.45 V at tt (dc sweep).
 
 The threshold's mismatch is not simulated. The estimate for the earlier detector (3.6 mV at the comparator's input, one sigma) has not been redone for the pnp, the 0.93 divider and the resistor copies. The comparator's input now maps one to one onto the supply, where the earlier divider scaled it by 1.75.
 
