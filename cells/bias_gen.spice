@@ -90,12 +90,13 @@ xmsin hsn hs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xmsip hsn hs vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * supply detector
-* sg rises once vdd minus a ptat drop exceeds 0.93 of a pnp's VBE. The sum
+* sg rises once vdd minus a ptat drop exceeds 0.87 of a pnp's VBE. The sum
 * is a bandgap voltage, so neither the poly nor the mos corner moves it by
 * more than a few percent. bias_ok waits for it because the held value moves
 * with the supply.
 * The detector senses vdd through its own switch, not vdda, because the
-* header's drop differs by up to 70 mV between corners.
+* header's drop differs by up to 70 mV between corners. The switch is wide
+* because its own drop adds to the threshold.
 xmssw vdds en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ptat drop, half the core current through 17 core resistors
@@ -126,17 +127,21 @@ xrsj1 sjs sj1 vss sky130_fd_pr__res_high_po w=1 l=13.2
 xrsj2 sj1 vss vss sky130_fd_pr__res_high_po w=1 l=13.2
 
 * hysteresis, 20 to 35 mV
+* About 5% of the ptat sink, switched in while sg reads bad.
 xmsh1 sdiv vbn shm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.7 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsh2 shm sbad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* reference, 0.93 VBE
+* reference, 0.87 VBE
 * The pnp is fed from vdds, not from a core mirror, so sref is already near
-* its value while vdda is too low for the core. The 0.93 divider brings the
-* bandgap sum down from about 1.30 V to the 1.21 V we want.
-xrsf vdds sbe vss sky130_fd_pr__res_high_po w=0.35 l=70
+* its value while vdda is too low for the core. xrsf sets about 5 uA in the
+* pnp at the threshold. The 0.87 divider brings the bandgap sum down from
+* about 1.30 V to the 1.21 V we want. It is high_po, not xhigh_po, because
+* the kit's xhigh_po voltage coefficient turns negative at large voltages
+* and gave the whole sampler's operating point a false solution there.
+xrsf vdds sbe vss sky130_fd_pr__res_high_po w=0.35 l=45
 xqsr vss vss sbe sky130_fd_pr__pnp_05v5_W0p68L0p68
-xrsb1 sbe sref vss sky130_fd_pr__res_xhigh_po w=0.35 l=18
-xrsb2 sref vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=130
+xrsb1 sbe sref vss sky130_fd_pr__res_high_po w=0.35 l=36
+xrsb2 sref vss vss sky130_fd_pr__res_high_po w=0.35 l=240
 
 * comparator
 xmst stail vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

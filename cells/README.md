@@ -64,9 +64,9 @@ bias_ok is the AND of four detectors, through a Schmitt trigger and a buffer:
 | Current | A copy of the core's NMOS current (5 uA) beats a resistor from vdd, about half the final current | keeps bias_ok low before the core runs |
 | Diode pair | vdd exceeds one PMOS diode drop plus one NMOS gate drop | headroom of the input pair |
 | Switch replica | An lvt NMOS with its source on vr and its gate on vdda passes 1 uA, about 0.2 V of overdrive | headroom of the channel switches, and Vr settled after en |
-| Supply | vdd minus a PTAT drop (8.5 times the core's drop across its resistor) exceeds 0.93 of a pnp's VBE | sets the threshold at every corner |
+| Supply | vdd minus a PTAT drop (8.5 times the core's drop across its resistor) exceeds 0.87 of a pnp's VBE | sets the threshold at every corner |
 
-The held value moves with the supply, because the OTA's hold gain rises with headroom, so bias_ok must wait until the supply is close to its working range and not only until the bias can run. The supply detector compares two nodes on vdds, a copy of vdd behind a small PMOS switch (vdd rather than vdda, because the header's drop differs by up to 70 mV between corners). sdiv is vdds less a PTAT drop: half the core current, taken by a half replica of n2 and its resistor, flows through 17 unit copies of the core resistor, so the drop is 8.5 times nr (the core's drop across its resistor) at any resistor corner. sref is 0.93 of the VBE of a pnp_05v5_W0p68L0p68, fed from vdds through a resistor. The threshold is then 0.93 (VBE + 9.1 nr), a bandgap sum, and it moves only with the spread of nr itself, about 8% between ss and ff. It lies between 1.17 and 1.24 V at the locked corners and at the crossed corners of runs/crossed (table below and doc/failures/bias-ok-crossed-passives.md). The resistor copies must stay units, because one long resistor of the same value has a smaller share of contact resistance and leaves a 30 mV temperature slope. A small extra sink on sdiv is on while the comparator reads low, which gives 20 to 35 mV of hysteresis. sref drives the diode side of the comparator and sdiv the output side, so a "good" reading needs sdiv's device to pull the output down against the mirror. A second stage and two inverters make the output rail to rail.
+The held value moves with the supply, because the OTA's hold gain rises with headroom, so bias_ok must wait until the supply is close to its working range and not only until the bias can run. The supply detector compares two nodes on vdds, a copy of vdd behind a small PMOS switch (vdd rather than vdda, because the header's drop differs by up to 70 mV between corners). sdiv is vdds less a PTAT drop: half the core current, taken by a half replica of n2 and its resistor, flows through 17 unit copies of the core resistor, so the drop is 8.5 times nr (the core's drop across its resistor) at any resistor corner. sref is 0.87 of the VBE of a pnp_05v5_W0p68L0p68, fed from vdds through a resistor. The threshold is then 0.87 (VBE + 9.8 nr), a bandgap sum, and it moves only with the spread of nr itself, about 8% between ss and ff. It lies between 1175 and 1242 mV on the 1 ms and 10 us ramps at the locked corners and at the crossed corners of runs/crossed (table below and doc/failures/bias-ok-crossed-passives.md). The resistor copies must stay units, because one long resistor of the same value has a smaller share of contact resistance and leaves a 30 mV temperature slope. A small extra sink on sdiv is on while the comparator reads low, which gives 20 to 35 mV of hysteresis. sref drives the diode side of the comparator and sdiv the output side, so a "good" reading needs sdiv's device to pull the output down against the mirror. A second stage and two inverters make the output rail to rail.
 
 The four detectors feed a NAND whose output z falls through a 1 uA core copy against 35 fF, so every detector must read good for 15 to 85 ns before the Schmitt trigger follows. After en, vr rises, overshoots and settles, and the switch replica reads good on the way up and bad during the overshoot. Without the delay bias_ok gives three edges there at most corners. The capacitor goes to vdd, so z follows a supply ramp instead of holding bias_ok high before the pull-ups can conduct.
 
@@ -85,27 +85,27 @@ Figures from benches/startup.sp (startup) and benches/startup_slow.sp (startup_s
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Sink current ib_a (uA) | 19.65 | 15.30 | 18.63 | 26.62 |
-| Start-up after en (ns) | 113 | 178 | 150 | 100 |
-| Start-up after 0.1 us ramp (ns) | 93 | 149 | 130 | 68 |
+| Start-up after en (ns) | 113 | 168 | 147 | 100 |
+| Start-up after 0.1 us ramp (ns) | 92 | 149 | 130 | 68 |
 | Start-up after 10 us ramp (ns) | 0 | 0 | 0 | 0 |
 | Vr at the end of a track, both channels at 40 MS/s (mV) | 329.2 | 326.6 | 317.8 | 334.0 |
 | Vr unloaded, 1.25 and 1.45 V (mV) | 314 / 334 | 321 / 341 | 313 / 333 | 314 / 332 |
 | Vg at the end of a track (mV) | 248.4 | 226.4 | 227.3 | 268.0 |
-| Supply current, enabled (uA) | 180 | 142 | 160 | 236 |
+| Supply current, enabled (uA) | 184 | 145 | 163 | 241 |
 | Supply current, power-down (uA) | 0.0007 | 0.00003 | 0.0011 | 0.073 |
-| bias_ok threshold, 10 us ramp (mV) | 1216 | 1201 | 1194 | 1238 |
-| bias_ok threshold, 1 ms ramp (mV) | 1198 | 1176 | 1174 | 1225 |
-| bias_ok falling threshold, dc sweep (mV) | 1173 | 1175 | 1151 | 1191 |
-| ib_a when bias_ok rises on the 1 ms ramp (% of final) | 97.2 | 96.3 | 97.4 | 96.9 |
-| bias_ok after en (ns) | 105 | 241 | 175 | 28 |
+| bias_ok threshold, 10 us ramp (mV) | 1215 | 1196 | 1197 | 1242 |
+| bias_ok threshold, 1 ms ramp (mV) | 1197 | 1175 | 1178 | 1229 |
+| bias_ok falling threshold, dc sweep (mV) | 1171 | 1175 | 1155 | 1195 |
+| ib_a when bias_ok rises on the 1 ms ramp (% of final) | 97.2 | 96.2 | 97.5 | 97.0 |
+| bias_ok after en (ns) | 104 | 241 | 174 | 28 |
 
-At the eleven crossed corners of runs/crossed the threshold lies between 1200 and 1237 mV on the 10 us ramp and between 1176 and 1225 mV on the 1 ms ramp, with one edge in every case (doc/failures/bias-ok-crossed-passives.md).
+At the eleven crossed corners of runs/crossed the threshold lies between 1200 and 1242 mV on the 10 us ramp and between 1175 and 1229 mV on the 1 ms ramp, with one edge in every case (doc/failures/bias-ok-crossed-passives.md).
 
 A start-up time of 0 means ib_a was already within 1% of its final value when vdd reached 99% of its own. The unloaded Vr row and the falling threshold come from dc sweeps of bias_gen alone in plain ngspice runs, not from a signoff bench, and the unloaded Vr row predates the present supply detector. At ss_cold the diode pair (about 1177 mV there) sets bias_ok, so it has no hysteresis at that corner. Vr and Vg sit 0.1 to 0.4 mV higher than with the earlier detector, whose divider loaded vdda. bias_ok rises exactly once after en and on every ramp (the startup benches count the edges of each case). On the 0.1 us ramp it rises after the supply is complete (the startup bench prints the supply at that moment). On a slow ramp ib_a keeps following vdd by a few percent, so bias_ok is ahead of it there (up to 0.9 us on the 10 us ramp at ff_hot).
 
-The supply current includes the buffer's share of the switched Vr load. At tt it is 180 uA, or 0.24 mW, of which the supply detector takes about 15 uA. The sink current moves by 2.7% from 1.25 to 1.45 V at tt (dc sweep).
+The supply current includes the buffer's share of the switched Vr load. At tt it is 184 uA, or 0.25 mW, of which the supply detector takes about 19 uA. The sink current moves by 2.7% from 1.25 to 1.45 V at tt (dc sweep).
 
-The threshold's mismatch is not simulated. The estimate for the earlier detector (3.6 mV at the comparator's input, one sigma) has not been redone for the pnp, the 0.93 divider and the resistor copies. The comparator's input now maps one to one onto the supply, where the earlier divider scaled it by 1.75.
+The threshold's mismatch is not simulated. The estimate for the earlier detector (3.6 mV at the comparator's input, one sigma) has not been redone for the pnp, the 0.87 divider and the resistor copies. The comparator's input now maps one to one onto the supply, where the earlier divider scaled it by 1.75.
 
 The Vr buffer's loop, from benches/vr_loop.sp (vr_loop), `signoff sim signoff/sampler.toml vr_loop --corner C`, schematic. The bench breaks the loop at vr_sense with a 1 GH choke and a 1 F injection capacitor, and loads vr with the top level's wiring and two channels whose phases are held in track or hold. The table gives the worst of three loads: both channels in track (C1 of both halves of both channels through the Vr switches), channel A alone, and neither. Both channels in track is the worst at every corner.
 
