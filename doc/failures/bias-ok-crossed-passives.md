@@ -70,6 +70,6 @@ Other rows, on signoff/sampler.toml:
 | vr_buffer_stability (deg, at least 45) | ff_hot | 82.7 | 82.6 |
 | vr_buffer_stability (deg) | ss_cold | 78.7 | 78.5 |
 
-The "before" column comes from runs of the same benches on a copy of the tree with the previous bias_gen (wake at tt and ss_cold, powerdown at ff_hot), and for vr_loop from the crossed run in runs/crossed/README.md. wake and powerdown ran on the final cell. vr_loop ran on the state before the last resistor change, which does not touch the Vr buffer. wake_up grows by the delay of the glitch filter. valid_after_settling misses at tt with the previous cell as well, on the 10 us ramp, so that miss does not come from this change. settle at ss_cold and ss_hot meets its row on the state before the last resistor change (0.068% and 0.061%, against 0.0085% and 0.0156% in the crossed run). We have not traced that difference yet. An earlier state of this change, with the detector's output stage still an inverter, left four nodes of the bias_ok stack between the rails in power-down (powerdown at ff_hot). sg is now a NAND with en_i, so it sits at vdd in power-down, and zm4 has its own clamp.
+The "before" column comes from runs of the same benches on a copy of the tree with the previous bias_gen (wake at tt and ss_cold, powerdown at ff_hot), and for vr_loop from the crossed run in runs/crossed/README.md. wake, powerdown and vr_loop ran on the final cell. wake_up grows by the delay of the glitch filter. valid_after_settling misses at tt with the previous cell as well, on the 10 us ramp, so that miss does not come from this change. settle at ss_cold and ss_hot meets its row (0.068% at ss_cold on the final cell, 0.061% at ss_hot on the state before the last resistor change), against 0.0085% and 0.0156% in the crossed run. We have not traced that difference yet. An earlier state of this change, with the detector's output stage still an inverter, left four nodes of the bias_ok stack between the rails in power-down (powerdown at ff_hot). sg is now a NAND with en_i, so it sits at vdd in power-down, and zm4 has its own clamp.
 
-Not run on the final cell: vr_loop, settle at ss_cold, ss_hot and ss_cold_lowrc, wake at any corner but tt and ss_cold, and any bench with mismatch samples.
+Not run on the final cell: settle at ss_hot and ss_cold_lowrc, wake at any corner but tt and ss_cold, and any bench with mismatch samples.
