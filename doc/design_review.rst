@@ -228,7 +228,8 @@ extracted channel next to the schematic figures.
      - A fourth bias_ok condition, a supply detector: 0.57 vdda from a poly
        divider against the gate drop of an lvt NMOS at a copy of the core
        current, with about 20 mV of hysteresis
-       (doc/failures/bias-ok-below-working-supply.md).
+       (doc/failures/bias-ok-below-working-supply.md). That detector missed
+       at the crossed corners and was replaced (row C1).
      - startup prints the bias_ok supply on both ramps and startup_slow on
        the 1 ms ramp, at every corner; wake (row valid_after_settling) holds
        the 10 us ramp. Today bias_ok rises at 1.21 to 1.23 V on the 10 us
@@ -379,8 +380,19 @@ extracted channel next to the schematic figures.
        the 10 us ramp. The detector's reference followed the constant-gm
        current, which follows the poly resistance, and the locked corners
        pair the slow transistors with high resistance only.
-     - C1_FIX
-     - C1_TODAY
+     - The detector compares vdd, less a PTAT drop of half the core current
+       through unit copies of the core resistor, with 0.87 VBE of a pnp, a
+       bandgap sum that neither the poly nor the MOS corner moves by more
+       than a few percent. The reference drives the comparator's diode
+       side, so that a comparator without tail current cannot read "good",
+       and a short filter on the combined condition hides the few
+       nanoseconds in which the switch replica flips after en
+       (doc/failures/bias-ok-crossed-passives.md).
+     - startup and startup_slow at all fifteen corners (locked and
+       crossed), run by hand with `signoff sim runs/crossed/sampler.toml`
+       on the mended cell: bias_ok rises at 1.196 to 1.242 V on the 10 us
+       ramp and at 1.175 to 1.229 V on the 1 ms ramp, once on every ramp,
+       and bias_startup is at most 168 ns (runs/crossed/README.md).
    * - C2
      - major
      - The drawn channel missed channel_settling at ff_hot_lv (0.139%) and

@@ -220,6 +220,30 @@ hold_gain and reset_gain miss at every corner, as at the locked corners (signoff
 
 The stability rows hold at every crossing. The least margins are cmfb_stability at ss_cold_hv (45.65 deg against 45, locked worst 54.4 deg) and ota_stability at fs_hot_hv (61.6 deg against 60, locked worst 63.0 deg).
 
+## After the mend of the supply detector
+
+The two bias_ok faults above were mended in bias_gen (doc/failures/bias-ok-crossed-passives.md): the detector now compares vdd, less a PTAT drop, with a fraction of a pnp's VBE, and the reference drives the comparator's diode side so that a comparator without current cannot read "good". startup and startup_slow were run again on the mended cell at all fifteen corners by hand (`taskset -c 5 signoff sim runs/crossed/sampler.toml startup --corner CORNER --samples 0 --out build/su5.CORNER`, and the same with startup_slow), on 2026-12-20. The table's other benches were not run again at the crossed corners.
+
+| Corner | bias_ok supply, 10 us ramp (mV) | bias_ok supply, 1 ms ramp (mV) | bias_ok edges (en, 0.1 us, 10 us, 1 ms) | bias_startup (ns) |
+|---|---|---|---|---|
+| tt | 1215 | 1197 | 1, 1, 1, 1 | 113 |
+| ss_cold | 1196 | 1175 | 1, 1, 1, 1 | 168 |
+| ss_hot | 1197 | 1178 | 1, 1, 1, 1 | 147 |
+| ff_hot | 1242 | 1229 | 1, 1, 1, 1 | 100 |
+| ss_cold_hv | 1200 | 1175 | 1, 1, 1, 1 | 113 |
+| ss_cold_lowrc | 1227 | 1216 | 1, 1, 1, 1 | 155 |
+| ss_hot_lowrc | 1234 | 1220 | 1, 1, 1, 1 | 112 |
+| ff_hot_lv | 1241 | 1229 | 1, 1, 1, 1 | 100 |
+| ff_hot_highrc | 1205 | 1187 | 1, 1, 1, 1 | 122 |
+| ff_cold | 1232 | 1217 | 1, 1, 1, 1 | 101 |
+| ff_cold_lv | 1230 | 1217 | 1, 1, 1, 1 | 109 |
+| sf_cold_lv | 1200 | 1186 | 1, 1, 1, 1 | 158 |
+| fs_cold_lv | 1200 | 1179 | 1, 1, 1, 1 | 135 |
+| sf_hot_hv | 1233 | 1218 | 1, 1, 1, 1 | 107 |
+| fs_hot_hv | 1242 | 1228 | 1, 1, 1, 1 | 98 |
+
+The threshold now lies between 1.175 and 1.242 V at every corner, with 3 mV to spare against the 1.245 V aimed at on the 10 us ramp at ff_hot and fs_hot_hv. The whole-circuit settle, run by hand on the mended cell, now meets its row at ss_hot_lowrc (0.0116%). The drawn channel's misses at ff_hot_lv and fs_hot_hv are not mended and stand in signoff/pending as crossed_channel_settling.
+
 ## Not run
 
 sample40, sample20, wake, wake_ramp, powerdown, feedthrough, offset and startup_slow were not run at the crossed corners, nor any bench with mismatch samples. The rows that only those benches hold (hold_common_mode, valid_after_settling, wake_up, feedthrough, offset_mismatch and the whole-circuit SNDR rows among them) have no crossed figure.
