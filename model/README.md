@@ -77,7 +77,7 @@ Run it with `signoff sim signoff/sampler.toml model --corner tt --samples 0`. Th
 
 ## Results
 
-`signoff sim signoff/sampler.toml model --corner C --samples 0`, extracted sh_channel, no mismatch:
+`signoff sim signoff/sampler.toml model --corner C --samples 0`, run by hand on the tree of commit 9ef8bcb (extracted sh_channel, the bias_gen before the mend of its supply detector), no mismatch. The CI run named in the top-level README gives every corner with its ten mismatch samples.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
