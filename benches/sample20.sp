@@ -32,7 +32,7 @@ Cvalid valid 0 10f
 .options klu
 
 .control
-tran 50p 2.5u 0 1n
+tran 50p 2.6u 0 1n
 let vouta = v(outap) - v(outan)
 let cma = (v(outap) + v(outan)) / 2
 let isupply = -i(Vdd)

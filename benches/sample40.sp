@@ -31,7 +31,7 @@ Cvalid valid 0 10f
 .options klu
 
 .control
-tran 50p 2.45u 0 1n
+tran 50p 2.55u 0 1n
 let vouta = v(outap) - v(outan)
 let voutb = v(outbp) - v(outbn)
 let cma = (v(outap) + v(outan)) / 2
