@@ -324,10 +324,11 @@ extracted channel next to the schematic figures.
      - Every mirror is drawn in its reference's finger width, because the
        lvt models' current density depends on the finger width. The CMFB
        wiring was not the cause (doc/failures/sh-channel-layout-wiring.md).
-     - signoff run signoff/channel.toml (row channel_settling, extracted).
-       Today -0.016%, +0.012%, +0.007% and +0.061% at tt, ss_cold, ss_hot
-       and ff_hot, and SIGNOFF PASS with DRC, LVS and the planted layout
-       fault caught.
+     - signoff run signoff/channel.toml (row channel_settling, extracted),
+       in the clean-clone CI run at commit a090687 on the unit array of row
+       L2: 0.022%, 0.048%, 0.019% and -0.050% at tt, ss_cold, ss_hot and
+       ff_hot, and SIGNOFF PASS with DRC, LVS and the planted layout fault
+       caught.
    * - L2
      - major
      - C1, C2 and C3 split into 0.25 pF units in a common-centroid core
@@ -361,7 +362,10 @@ extracted channel next to the schematic figures.
        and for the kit logic cells, which hold about half of the whole
        circuit's transistors. wake's unused clock source no longer runs, and
        offset and wake_ramp solve with KLU (layout/README.md).
-     - CI_CPU_TODAY
+     - .ci/run on a clean clone at commit a090687: 170 ngspice runs and 106.2
+       CPU minutes of analysis time, model included, the longest 5.0
+       minutes (wake at ff_hot), in about 16 minutes of wall time on 8
+       cores.
    * - L5
      - major
      - On the extracted channel the power-down current at ff_hot rose from
@@ -370,7 +374,8 @@ extracted channel next to the schematic figures.
        had the whole supply across it.
      - The ib pin is pulled up behind the cut in power-down, so the cut has
        no voltage across it (doc/failures/sh-channel-bias-cut-leakage.md).
-     - powerdown at every corner on the extracted channel. PD_TODAY
+     - powerdown at every corner on the extracted channel, in the same run:
+       3.99 uA at ff_hot and no floating node.
    * - C1
      - critical
      - At ss with low passives (ss_cold_lowrc, ss_hot_lowrc) the supply

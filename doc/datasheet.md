@@ -5,47 +5,47 @@ that `signoff run signoff/sampler.toml` left in build/signoff/sampler/.
 The netlist column names what each figure was simulated on. A schematic is the
 transistor-level schematic with estimated wire loads, and "none" marks a bench that
 simulates no cell of the configuration (the controller's RTL bench and its flow).
-Extracted cells in this run: sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4.
+Extracted cells in this run: sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4.
 
 ## Rows of the specification
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Held output within 0.1% of its final value at end of hold, full-scale step, 40 MS/s; the final value is the settled held value of the same channel, so reset memory counts too (extracted once drawn) | at most 0.1 | 0.037853 | % | ff_hot | 0.0019235 | 0.037853 | met on the schematic | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| Feedthrough into a holding channel, 9 MHz full-scale input (extracted once drawn) | at most -40 | -79.825 | dB | ss_hot | -90.774 | -79.825 | met on the schematic | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| Channel-to-channel offset difference of the held charge, untrimmed, mean plus and minus three sigma | at least -1.5, at most 1.5 | -9.5162 | mV | tt, 3sigma of 30 samples | -9.5162 | 8.4983 | missed on the schematic | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| Enable to the first sample within 0.1%, after which every sample of both channels stays within 0.1% (extracted once drawn) | at most 1000 | 425.87 | ns | ss_cold | 425.87 | 425.87 | met on the schematic | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| Supply power in 40 MS/s mode, 9 MHz full-scale input | at most 3.5 | 2.7524 | mW | tt | 2.7524 | 2.7524 | met on the schematic | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| Supply current in power-down, from a transient | at most 5 | 4.436 | uA | ff_hot | 4.436 | 4.436 | met on the schematic | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| SNDR at 40 MS/s, 9 MHz full-scale input, Python model, mean minus three sigma over mismatch samples, every corner | at least 48 |  | dB |  |  |  | not measured | none |
-| SFDR at 40 MS/s, 9 MHz full-scale input, Python model, mean minus three sigma over mismatch samples, every corner | at least 55 |  | dB |  |  |  | not measured (stretch) | none |
-| Enable to the first sample within 0.1% | at most 300 | 425.87 | ns | ss_cold | 425.87 | 425.87 | missed on the schematic (stretch) | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| Whole circuit, 40 MS/s, SNDR of a 64-sample coherent record of held values, transistors, typical corner | at least 48 | 71.066 | dB | tt | 71.066 | 71.066 | met on the schematic | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| Whole circuit, 40 MS/s, SNDR of a 64-sample coherent record of held values, transistors, every corner | at least 48 | 55.157 | dB | ff_hot | 55.157 | 73.282 | met on the schematic | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| Whole circuit, 20 MS/s on one channel, SNDR of a 32-sample coherent record of held values, transistors | at least 48 | 55.188 | dB | ff_hot | 55.188 | 73.853 | met on the schematic | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| Edges on the switch gates of the powered-down channel in 20 MS/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| Held-value error of the first sample flagged valid, against the settled value, after enable and after a supply ramp with enable high | at most 0.1 | 0.86821 | % | ff_hot | 9.1204e-05 | 0.86821 | missed on the schematic | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| Internal nodes not held within 50 mV of a rail in power-down | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| OTA differential loop phase margin, worse of the hold and reset configurations, with its real loads | at least 60 | 62.953 | deg | ff_hot | 62.953 | 76.536 | met on the schematic | schematic |
-| Common-mode loop phase margin, worse of the hold and reset configurations | at least 45 | 54.43 | deg | ss_cold | 54.43 | 73.127 | met on the schematic | schematic |
-| Bias current within 1% of its final value after enable, and after a supply ramp with enable high | at most 400 | 153.49 | ns | ss_cold | 100.43 | 153.49 | met on the schematic | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| Held-value error on a full-scale step, Python model against the transistor circuit | at most 0.3 |  | mV |  |  |  | not measured | none |
+| Held output within 0.1% of its final value at end of hold, full-scale step, 40 MS/s; the final value is the settled held value of the same channel, so reset memory counts too (extracted once drawn) | at most 0.1 | 0.075128 | % | ff_hot | 0.012435 | 0.075128 | met on the schematic | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| Feedthrough into a holding channel, 9 MHz full-scale input (extracted once drawn) | at most -40 | -68.362 | dB | ss_cold | -71.32 | -68.362 | met on the schematic | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| Channel-to-channel offset difference of the held charge, untrimmed, mean plus and minus three sigma | at least -1.5, at most 1.5 | 12.432 | mV | tt, 3sigma of 30 samples | -11.77 | 12.432 | missed on the schematic | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| Enable to the first sample within 0.1%, after which every sample of both channels stays within 0.1% (extracted once drawn) | at most 1000 | 525.89 | ns | ss_cold | 525.89 | 525.89 | met on the schematic | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| Supply power in 40 MS/s mode, 9 MHz full-scale input | at most 3.5 | 2.8667 | mW | tt | 2.8667 | 2.8667 | met on the schematic | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| Supply current in power-down, from a transient | at most 5 | 3.9881 | uA | ff_hot | 3.9881 | 3.9881 | met on the schematic | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| SNDR at 40 MS/s, 9 MHz full-scale input, Python model, mean minus three sigma over mismatch samples, every corner | at least 48 | 30.598 | dB | ff_hot, 3sigma of 10 samples | 30.598 | 53.408 | missed on the schematic | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| SFDR at 40 MS/s, 9 MHz full-scale input, Python model, mean minus three sigma over mismatch samples, every corner | at least 55 | 23.915 | dB | ss_cold, 3sigma of 10 samples | 23.915 | 67.221 | missed on the schematic (stretch) | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| Enable to the first sample within 0.1% | at most 300 | 525.89 | ns | ss_cold | 525.89 | 525.89 | missed on the schematic (stretch) | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| Whole circuit, 40 MS/s, SNDR of a 64-sample coherent record of held values, transistors, typical corner | at least 48 | 68.756 | dB | tt | 68.756 | 68.756 | met on the schematic | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| Whole circuit, 40 MS/s, SNDR of a 64-sample coherent record of held values, transistors, every corner | at least 48 | 55.058 | dB | ff_hot | 55.058 | 70.922 | met on the schematic | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| Whole circuit, 20 MS/s on one channel, SNDR of a 32-sample coherent record of held values, transistors | at least 48 | 54.96 | dB | ff_hot | 54.96 | 72.464 | met on the schematic | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| Edges on the switch gates of the powered-down channel in 20 MS/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| Held-value error of the first sample flagged valid, against the settled value, after enable and after a supply ramp with enable high | at most 0.1 | 1.5409 | % | ff_hot | 0.00026925 | 1.5409 | missed on the schematic | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| Internal nodes not held within 50 mV of a rail in power-down | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| OTA differential loop phase margin, worse of the hold and reset configurations, with its real loads | at least 60 | 62.934 | deg | ff_hot | 62.934 | 76.539 | met on the schematic | schematic |
+| Common-mode loop phase margin, worse of the hold and reset configurations | at least 45 | 54.294 | deg | ss_cold | 54.294 | 73.13 | met on the schematic | schematic |
+| Bias current within 1% of its final value after enable, and after a supply ramp with enable high | at most 400 | 167.61 | ns | ss_cold | 100.16 | 167.61 | met on the schematic | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| Held-value error on a full-scale step, Python model against the transistor circuit | at most 0.3 | 0.076118 | mV | ss_hot | 0.022079 | 0.076118 | met on the schematic | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 | Controller RTL against its reference model: mismatching outputs over every bench run | at most 0 | 0 |  | tt | 0 | 0 | met | none |
 | Controller outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | none |
 | Worst setup slack of the routed controller, slow and fast kit corners, 5% derate | at least 0 | 0.9614 | ns | tt | 0.9614 | 0.9614 | met | none |
 | Worst hold slack of the routed controller, slow and fast kit corners, 5% derate | at least 0 | 0.2143 | ns | tt | 0.2143 | 0.2143 | met | none |
 | Routing violations of the routed controller | at most 0 | 0 |  | tt | 0 | 0 | met | none |
-| OTA DC gain in hold over +-0.2 V of output swing, so that the held value keeps its gain as the supply moves | at least 60 | 41.644 | dB | ff_hot | 41.644 | 45.598 | missed on the schematic | schematic |
-| OTA DC gain at the reset level, which sets how much offset the reset stores | at least 40 | 25.569 | dB | ss_hot | 25.569 | 32.521 | missed on the schematic | schematic |
-| Hold common mode of both channels against vdd/2, 40 MS/s | at most 25 | 121.52 | mV | ss_cold | 27.517 | 121.52 | missed on the schematic | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| Hold common mode of channel A against vdd/2, 20 MS/s with channel B idle | at most 25 | 93.287 | mV | ss_cold | 31.454 | 93.287 | missed on the schematic | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| Track pulses of channel A beyond one every second clock cycle over the 64-cycle record | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| Track pulses of channel B beyond one every second clock cycle over the 64-cycle record | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| The first sample after valid rises is channel A's | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| Time from the first settled sample to valid, after enable | at least 100 | 299.3 | ns | ss_cold | 299.3 | 350.09 | met on the schematic | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| Time from the first settled sample to valid, after a 0.1 us supply ramp with enable high | at least 100 | 299.35 | ns | ss_cold | 299.35 | 350.1 | met on the schematic | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| Held-value error of the first sample flagged valid, against the settled value, after a 0.1 us supply ramp with enable high (40 MS/s) | at most 0.1 | 0.00089629 | % | ff_hot | 0.00012412 | 0.00089629 | met on the schematic | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| Phase margin of the Vr buffer's loop, worst of both channels in track, one in track and none, with the channels' switched C1 load | at least 45 | 78.677 | deg | ss_cold | 78.677 | 82.728 | met on the schematic | schematic |
+| OTA DC gain in hold over +-0.2 V of output swing, so that the held value keeps its gain as the supply moves | at least 60 | 41.644 | dB | ff_hot | 41.644 | 45.595 | missed on the schematic | schematic |
+| OTA DC gain at the reset level, which sets how much offset the reset stores | at least 40 | 25.614 | dB | ss_hot | 25.614 | 32.605 | missed on the schematic | schematic |
+| Hold common mode of both channels against vdd/2, 40 MS/s | at most 25 | 125.26 | mV | ss_cold | 1.5201 | 125.26 | missed on the schematic | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| Hold common mode of channel A against vdd/2, 20 MS/s with channel B idle | at most 25 | 122.62 | mV | ss_cold | 5.1267 | 122.62 | missed on the schematic | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| Track pulses of channel A beyond one every second clock cycle over the 64-cycle record | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| Track pulses of channel B beyond one every second clock cycle over the 64-cycle record | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| The first sample after valid rises is channel A's | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| Time from the first settled sample to valid, after enable | at least 100 | 274.32 | ns | ss_cold | 274.32 | 299.91 | met on the schematic | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| Time from the first settled sample to valid, after a 0.1 us supply ramp with enable high | at least 100 | 274.29 | ns | ss_cold | 274.29 | 299.91 | met on the schematic | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| Held-value error of the first sample flagged valid, against the settled value, after a 0.1 us supply ramp with enable high (40 MS/s) | at most 0.1 | 0.0011116 | % | ff_hot | 8.5757e-06 | 0.0011116 | met on the schematic | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| Phase margin of the Vr buffer's loop, worst of both channels in track, one in track and none, with the channels' switched C1 load | at least 45 | 78.512 | deg | ss_cold | 78.512 | 82.618 | met | extracted sh_channel; schematic sh_ota, sh_cmfb |
 | Edges of bias_ok on a 1 ms supply ramp with enable high | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic |
 
 ## Bench figures by corner
@@ -59,19 +59,19 @@ From `benches/sample40.sp`.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| sndr_db | 71.0663 | 73.2824 | 63.6959 | 55.1566 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| sfdr_db | 71.0902 | 73.5608 | 63.7419 | 55.1568 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| power_mw | 2.75241 | 1.94722 | 2.38999 | 4.16652 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| valid_ns | 643.96 | 745.274 | 694.607 | 643.588 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| first_valid_is_a | 1 | 1 | 1 | 1 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| extra_phi1_a | 0 | 0 | 0 | 0 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| extra_phi1_b | 0 | 0 | 0 | 0 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| skew_ps | -0.103731 | 0.11278 | 0.0183341 | 0.0249571 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| hold_cm_a_mv | 589.772 | 503.478 | 529.359 | 752.517 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| hold_cm_b_mv | 589.768 | 503.478 | 529.351 | 752.399 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| hold_cm_error_mv | 85.2317 | 121.522 | 95.6489 | 27.5173 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| vr_mv | 325.023 | 320.939 | 313.486 | 335.011 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| vg_mv | 249.879 | 228.437 | 229.593 | 268.865 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
+| sndr_db | 68.7563 | 70.9216 | 60.8711 | 55.0579 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| sfdr_db | 69.1374 | 71.4107 | 61.163 | 56.015 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| power_mw | 2.86673 | 2.00156 | 2.46447 | 4.39789 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| valid_ns | 693.967 | 820.259 | 769.6 | 618.587 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| first_valid_is_a | 1 | 1 | 1 | 1 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| extra_phi1_a | 0 | 0 | 0 | 0 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| extra_phi1_b | 0 | 0 | 0 | 0 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| skew_ps | 0.0114332 | 0.121108 | 0.092065 | 0.039109 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| hold_cm_a_mv | 550.423 | 499.742 | 520.26 | 723.48 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| hold_cm_b_mv | 550.438 | 499.842 | 520.196 | 723.674 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| hold_cm_error_mv | 124.577 | 125.258 | 104.804 | 1.5201 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| vr_mv | 325.136 | 321.184 | 313.702 | 335.264 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| vg_mv | 248.433 | 227.184 | 228.372 | 268.532 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
 
 ### sample20
 
@@ -79,14 +79,14 @@ From `benches/sample20.sp`.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| sndr_db | 71.0732 | 73.8535 | 63.8635 | 55.188 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| sfdr_db | 71.1064 | 74.11 | 63.8959 | 55.1881 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| idle_edges | 0 | 0 | 0 | 0 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| power_mw | 1.49398 | 1.05993 | 1.29148 | 2.2527 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| hold_cm_a_mv | 596.985 | 531.713 | 541.104 | 756.454 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| hold_cm_error_mv | 78.0154 | 93.2866 | 83.8958 | 31.4542 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| vr_mv | 324.641 | 320.757 | 313.027 | 333.387 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| vg_mv | 249.907 | 228.473 | 229.63 | 268.879 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
+| sndr_db | 68.8112 | 72.4636 | 61.6433 | 54.9601 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| sfdr_db | 69.3982 | 73.2059 | 61.7356 | 55.9699 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| idle_edges | 0 | 0 | 0 | 0 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| power_mw | 1.5827 | 1.10703 | 1.35566 | 2.41545 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| hold_cm_a_mv | 562.244 | 502.383 | 523.677 | 730.127 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| hold_cm_error_mv | 112.756 | 122.617 | 101.323 | 5.12674 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| vr_mv | 324.777 | 320.976 | 313.215 | 333.595 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| vg_mv | 249.414 | 228.13 | 229.245 | 268.875 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
 
 ### settle
 
@@ -94,11 +94,11 @@ From `benches/settle.sp`.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| error_pct | 0.00192351 | 0.00850988 | 0.0156213 | 0.037853 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| hold_error_pct | 0.000995669 | 0.0127679 | 0.00277131 | 0.0201887 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| memory_error_pct | 0.000927841 | 0.0212778 | 0.0183926 | 0.0176643 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| final_mv | 375.534 | 377.114 | 376.967 | 366.638 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| channel_b | 1 | 1 | 1 | 1 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
+| error_pct | 0.0124349 | 0.0675219 | 0.0614267 | 0.0751281 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| hold_error_pct | 0.00341598 | 0.00610419 | 0.00186883 | 0.042472 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| memory_error_pct | 0.0158509 | 0.073626 | 0.0595579 | 0.0326561 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| final_mv | 379.307 | 378.425 | 378.288 | 373.591 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| channel_b | 1 | 0 | 0 | 0 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
 
 ### wake
 
@@ -106,17 +106,17 @@ From `benches/wake.sp`.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| en_time_ns | 273.989 | 425.871 | 324.957 | 273.442 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| en_valid_ns | 623.915 | 725.174 | 674.553 | 623.535 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| en_valid_error_pct | 0.000261549 | 9.12041e-05 | 0.000335944 | 0.000335469 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| en_margin_ns | 349.925 | 299.303 | 349.596 | 350.094 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| ramp_slow_time_ns | -468.125 | 233.42 | 132.506 | -18.9846 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| ramp_slow_valid_ns | -318.383 | 532.747 | 482.117 | -868.777 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| ramp_slow_valid_error_pct | 0.058543 | 1.1456e-05 | 0.000368972 | 0.86821 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| ramp_slow_margin_ns | 149.742 | 299.327 | 349.611 | -849.792 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| time_ns | 273.989 | 425.871 | 324.957 | 273.442 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| valid_error_pct | 0.058543 | 9.12041e-05 | 0.000368972 | 0.86821 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| valid_margin_ns | 149.742 | 299.303 | 349.596 | -849.792 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
+| en_time_ns | 374.001 | 525.891 | 449.974 | 323.45 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| en_valid_ns | 673.914 | 800.21 | 749.557 | 598.54 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| en_valid_error_pct | 0.000661433 | 0.00019642 | 0.000178631 | 0.000340869 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| en_margin_ns | 299.913 | 274.319 | 299.583 | 275.09 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| ramp_slow_time_ns | -18.3892 | 33.5835 | 32.5929 | 31.0139 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| ramp_slow_valid_ns | -268.43 | 282.756 | 282.099 | -718.798 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| ramp_slow_valid_error_pct | 0.266851 | 0.00060531 | 0.000269254 | 1.54094 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| ramp_slow_margin_ns | -250.04 | 249.172 | 249.506 | -749.812 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| time_ns | 374.001 | 525.891 | 449.974 | 323.45 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| valid_error_pct | 0.266851 | 0.00060531 | 0.000269254 | 1.54094 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| valid_margin_ns | -250.04 | 249.172 | 249.506 | -749.812 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
 
 ### wake_ramp
 
@@ -124,12 +124,12 @@ From `benches/wake_ramp.sp`.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| ramp_fast_time_ns | 270.041 | 421.923 | 321.008 | 244.493 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| ramp_fast_valid_ns | 619.958 | 721.275 | 670.604 | 594.588 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| ramp_fast_valid_error_pct | 0.000124121 | 0.000160826 | 0.000390442 | 0.000896287 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| ramp_fast_margin_ns | 349.918 | 299.352 | 349.597 | 350.095 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| valid_error_pct | 0.000124121 | 0.000160826 | 0.000390442 | 0.000896287 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| valid_margin_ns | 349.918 | 299.352 | 349.597 | 350.095 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
+| ramp_fast_time_ns | 345.052 | 521.942 | 421.026 | 294.502 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| ramp_fast_valid_ns | 644.965 | 796.236 | 720.608 | 569.587 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| ramp_fast_valid_error_pct | 0.000304634 | 8.57567e-06 | 0.00014062 | 0.00111163 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| ramp_fast_margin_ns | 299.913 | 274.294 | 299.582 | 275.086 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| valid_error_pct | 0.000304634 | 8.57567e-06 | 0.00014062 | 0.00111163 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| valid_margin_ns | 299.913 | 274.294 | 299.582 | 275.086 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
 
 ### powerdown
 
@@ -137,12 +137,12 @@ From `benches/powerdown.sp`.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| clock_running_current_ua | 0.495592 | 0.426377 | 0.480967 | 4.43605 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| clock_running_floating_nodes | 0 | 0 | 0 | 0 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| clock_stopped_current_ua | 0.0334941 | 0.00294539 | 0.0499822 | 3.94546 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| clock_stopped_floating_nodes | 0 | 0 | 0 | 0 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| current_ua | 0.495592 | 0.426377 | 0.480967 | 4.43605 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| floating_nodes | 0 | 0 | 0 | 0 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
+| clock_running_current_ua | 0.486654 | 0.426147 | 0.476058 | 3.98809 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| clock_running_floating_nodes | 0 | 0 | 0 | 0 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| clock_stopped_current_ua | 0.0288926 | 0.00320678 | 0.0489769 | 3.49566 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| clock_stopped_floating_nodes | 0 | 0 | 0 | 0 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| current_ua | 0.486654 | 0.426147 | 0.476058 | 3.98809 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| floating_nodes | 0 | 0 | 0 | 0 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dlclkp_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
 
 ### feedthrough
 
@@ -150,10 +150,10 @@ From `benches/feedthrough.sp`.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| ratio_a_db | -86.5203 | -83.938 | -79.8251 | -90.774 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| ratio_b_db | -88.525 | -84.5439 | -80.7351 | -90.8878 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| ratio_db | -86.5203 | -83.938 | -79.8251 | -90.774 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| input_amplitude_mv | 364.327 | 367.788 | 368.909 | 359.929 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
+| ratio_a_db | -71.3204 | -68.3621 | -68.8229 | -70.9014 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| ratio_b_db | -71.6554 | -72.1237 | -71.3979 | -71.3478 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| ratio_db | -71.3204 | -68.3621 | -68.8229 | -70.9014 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| input_amplitude_mv | 364.326 | 367.796 | 368.91 | 359.912 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
 
 ### offset
 
@@ -163,11 +163,11 @@ Mismatch samples:
 
 | Figure | Corner | Samples | Mean | Sigma | Least | Greatest | Netlist |
 |---|---|---|---|---|---|---|---|
-| difference_mv | tt | 30 | -0.508964 | 3 | -5.28452 | 7.74959 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| held_a_mv | tt | 30 | -0.232771 | 2.05 | -3.78999 | 4.16089 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| held_b_mv | tt | 30 | 0.276192 | 2.01 | -4.06843 | 4.49193 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| reset_a_mv | tt | 30 | -1.79558 | 7.48 | -16.4701 | 15.8347 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
-| reset_b_mv | tt | 30 | 0.840761 | 7.96 | -15.2248 | 15.0392 | extracted sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, sh_channel, bias_gen |
+| difference_mv | tt | 30 | 0.330842 | 4.03 | -5.89197 | 10.2579 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| held_a_mv | tt | 30 | 12.7468 | 3.06 | 7.79902 | 18.7518 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| held_b_mv | tt | 30 | 12.4159 | 3.07 | 3.22093 | 18.408 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| reset_a_mv | tt | 30 | 1.79064 | 6.46 | -9.28403 | 11.6864 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
+| reset_b_mv | tt | 30 | 0.684099 | 6.99 | -16.6174 | 15.4062 | extracted sh_channel, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand3_4; schematic sh_ota, sh_cmfb, bias_gen |
 
 ### loop
 
@@ -175,40 +175,40 @@ From `benches/loop.sp`.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| fhd | 1.242260e+08 | 9.681796e+07 | 1.017236e+08 | 1.468278e+08 | schematic |
-| fhc | 2.842926e+07 | 2.424067e+07 | 2.361139e+07 | 3.051990e+07 | schematic |
-| frd | 1.678774e+08 | 1.315814e+08 | 1.349526e+08 | 1.957169e+08 | schematic |
-| frc | 6.795536e+07 | 5.614913e+07 | 5.039277e+07 | 7.422455e+07 | schematic |
-| pmhd | -1.058760e+02 | -1.030641e+02 | -1.034644e+02 | -1.125791e+02 | schematic |
-| pmhc | -1.073974e+02 | -1.116269e+02 | -1.068730e+02 | -9.879717e+01 | schematic |
-| pmrd | -1.080646e+02 | -1.037528e+02 | -1.019101e+02 | -1.170473e+02 | schematic |
-| pmrc | -1.201463e+02 | -1.255701e+02 | -1.053448e+02 | -1.093793e+02 | schematic |
-| ar | 3.194015e+01 | 3.252118e+01 | 2.556894e+01 | 3.079668e+01 | schematic |
-| gm | 3.394123e-03 | 2.935816e-03 | 3.099240e-03 | 3.730076e-03 | schematic |
-| t0hd | 3.767946e+01 | 3.744651e+01 | 3.703180e+01 | 3.360236e+01 | schematic |
-| t0hc | 2.557538e+01 | 2.636059e+01 | 2.508059e+01 | 2.038916e+01 | schematic |
-| t0rd | 3.194015e+01 | 3.252118e+01 | 2.556894e+01 | 3.079668e+01 | schematic |
-| t0rc | 1.886422e+01 | 2.053527e+01 | 1.223463e+01 | 1.617502e+01 | schematic |
-| ah | 4.518896e+01, 4.714336e+01, 4.770511e+01, 4.714336e+01, 4.518896e+01 | 4.559825e+01, 4.708383e+01, 4.743711e+01, 4.708383e+01, 4.559825e+01 | 4.299464e+01, 4.605287e+01, 4.702780e+01, 4.605287e+01, 4.299464e+01 | 4.164414e+01, 4.296944e+01, 4.367275e+01, 4.296944e+01, 4.164414e+01 | schematic |
-| hold_gain_minus_0p2_v_db | 45.189 | 45.5983 | 42.9946 | 41.6441 | schematic |
-| hold_gain_minus_0p1_v_db | 47.1434 | 47.0838 | 46.0529 | 42.9694 | schematic |
-| hold_gain_zero_v_db | 47.7051 | 47.4371 | 47.0278 | 43.6728 | schematic |
-| hold_gain_plus_0p1_v_db | 47.1434 | 47.0838 | 46.0529 | 42.9694 | schematic |
-| hold_gain_plus_0p2_v_db | 45.189 | 45.5983 | 42.9946 | 41.6441 | schematic |
-| dm_phase_margin_deg | 71.9354 | 76.2472 | 76.5356 | 62.9527 | schematic |
-| cm_phase_margin_deg | 59.8537 | 54.4299 | 73.127 | 70.6207 | schematic |
-| dm_phase_margin_hold_deg | 74.124 | 76.9359 | 76.5356 | 67.4209 | schematic |
-| dm_phase_margin_reset_deg | 71.9354 | 76.2472 | 78.0899 | 62.9527 | schematic |
-| cm_phase_margin_hold_deg | 72.6026 | 68.3731 | 73.127 | 81.2028 | schematic |
-| cm_phase_margin_reset_deg | 59.8537 | 54.4299 | 74.6552 | 70.6207 | schematic |
-| hold_gain_db | 45.189 | 45.5983 | 42.9946 | 41.6441 | schematic |
-| reset_gain_db | 31.9401 | 32.5212 | 25.5689 | 30.7967 | schematic |
-| gm_ms | 3.39412 | 2.93582 | 3.09924 | 3.73008 | schematic |
-| ota_current_ua | 913.185 | 692.684 | 861.713 | 1303.96 | schematic |
-| dm_crossover_hold_mhz | 124.226 | 96.818 | 101.724 | 146.828 | schematic |
-| dm_crossover_reset_mhz | 167.877 | 131.581 | 134.953 | 195.717 | schematic |
-| cm_crossover_hold_mhz | 28.4293 | 24.2407 | 23.6114 | 30.5199 | schematic |
-| cm_crossover_reset_mhz | 67.9554 | 56.1491 | 50.3928 | 74.2245 | schematic |
+| fhd | 1.242405e+08 | 9.686817e+07 | 1.017591e+08 | 1.468512e+08 | schematic |
+| fhc | 2.843306e+07 | 2.425288e+07 | 2.361898e+07 | 3.052213e+07 | schematic |
+| frd | 1.679359e+08 | 1.317090e+08 | 1.350590e+08 | 1.957730e+08 | schematic |
+| frc | 6.800394e+07 | 5.622487e+07 | 5.048369e+07 | 7.428441e+07 | schematic |
+| pmhd | -1.058745e+02 | -1.030608e+02 | -1.034610e+02 | -1.125775e+02 | schematic |
+| pmhc | -1.073969e+02 | -1.116265e+02 | -1.068704e+02 | -9.879012e+01 | schematic |
+| pmrd | -1.080721e+02 | -1.037592e+02 | -1.019224e+02 | -1.170659e+02 | schematic |
+| pmrc | -1.202294e+02 | -1.257060e+02 | -1.055000e+02 | -1.094550e+02 | schematic |
+| ar | 3.198764e+01 | 3.260527e+01 | 2.561447e+01 | 3.083315e+01 | schematic |
+| gm | 3.394606e-03 | 2.937476e-03 | 3.100352e-03 | 3.730440e-03 | schematic |
+| t0hd | 3.767761e+01 | 3.744756e+01 | 3.702688e+01 | 3.359423e+01 | schematic |
+| t0hc | 2.557357e+01 | 2.636139e+01 | 2.507554e+01 | 2.038043e+01 | schematic |
+| t0rd | 3.198764e+01 | 3.260527e+01 | 2.561447e+01 | 3.083315e+01 | schematic |
+| t0rc | 1.891378e+01 | 2.062215e+01 | 1.228506e+01 | 1.621311e+01 | schematic |
+| ah | 4.518495e+01, 4.714042e+01, 4.770323e+01, 4.714042e+01, 4.518495e+01 | 4.559501e+01, 4.708380e+01, 4.743811e+01, 4.708380e+01, 4.559501e+01 | 4.299397e+01, 4.604672e+01, 4.702284e+01, 4.604672e+01, 4.299397e+01 | 4.164350e+01, 4.296329e+01, 4.366459e+01, 4.296329e+01, 4.164350e+01 | schematic |
+| hold_gain_minus_0p2_v_db | 45.185 | 45.595 | 42.994 | 41.6435 | schematic |
+| hold_gain_minus_0p1_v_db | 47.1404 | 47.0838 | 46.0467 | 42.9633 | schematic |
+| hold_gain_zero_v_db | 47.7032 | 47.4381 | 47.0228 | 43.6646 | schematic |
+| hold_gain_plus_0p1_v_db | 47.1404 | 47.0838 | 46.0467 | 42.9633 | schematic |
+| hold_gain_plus_0p2_v_db | 45.185 | 45.595 | 42.994 | 41.6435 | schematic |
+| dm_phase_margin_deg | 71.9279 | 76.2408 | 76.539 | 62.9341 | schematic |
+| cm_phase_margin_deg | 59.7706 | 54.294 | 73.1296 | 70.545 | schematic |
+| dm_phase_margin_hold_deg | 74.1255 | 76.9392 | 76.539 | 67.4225 | schematic |
+| dm_phase_margin_reset_deg | 71.9279 | 76.2408 | 78.0776 | 62.9341 | schematic |
+| cm_phase_margin_hold_deg | 72.6031 | 68.3735 | 73.1296 | 81.2099 | schematic |
+| cm_phase_margin_reset_deg | 59.7706 | 54.294 | 74.5 | 70.545 | schematic |
+| hold_gain_db | 45.185 | 45.595 | 42.994 | 41.6435 | schematic |
+| reset_gain_db | 31.9876 | 32.6053 | 25.6145 | 30.8331 | schematic |
+| gm_ms | 3.39461 | 2.93748 | 3.10035 | 3.73044 | schematic |
+| ota_current_ua | 913.309 | 693.075 | 862.045 | 1304.1 | schematic |
+| dm_crossover_hold_mhz | 124.24 | 96.8682 | 101.759 | 146.851 | schematic |
+| dm_crossover_reset_mhz | 167.936 | 131.709 | 135.059 | 195.773 | schematic |
+| cm_crossover_hold_mhz | 28.4331 | 24.2529 | 23.619 | 30.5221 | schematic |
+| cm_crossover_reset_mhz | 68.0039 | 56.2249 | 50.4837 | 74.2844 | schematic |
 
 ### startup
 
@@ -216,38 +216,38 @@ From `benches/startup.sp`.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| ia_final | 1.965124e+01 | 1.530305e+01 | 1.862517e+01 | 2.661846e+01 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| ib_final | 1.965128e+01 | 1.530319e+01 | 1.862528e+01 | 2.661849e+01 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| ic_final | 1.965128e+01 | 1.530319e+01 | 1.862528e+01 | 2.661849e+01 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| ia_final | 1.965469e+01 | 1.531316e+01 | 1.863346e+01 | 2.662214e+01 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| ib_final | 1.965473e+01 | 1.531329e+01 | 1.863357e+01 | 2.662217e+01 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| ic_final | 1.965476e+01 | 1.531334e+01 | 1.863362e+01 | 2.662220e+01 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
 | t0_a | 1.000200e-06 | 1.000332e-06 | 1.000295e-06 | 1.000152e-06 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
 | t0_b | 2.990000e-07 | 2.990000e-07 | 2.990000e-07 | 2.990000e-07 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
 | t0_c | 1.010000e-05 | 1.010000e-05 | 1.010000e-05 | 1.010000e-05 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| ts_a | 1.113756e-06 | 1.153823e-06 | 1.139888e-06 | 1.100582e-06 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| ts_b | 3.905651e-07 | 4.397641e-07 | 4.200736e-07 | 3.667837e-07 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| ts_c | 9.545064e-06 | 9.870660e-06 | 9.821458e-06 | 9.501066e-06 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| vr_v | 3.290986e-01 | 3.263222e-01 | 3.176268e-01 | 3.338348e-01 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| vg_v | 2.481181e-01 | 2.259784e-01 | 2.269721e-01 | 2.677329e-01 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| current_ua | 1.749956e+02, 174.996 | 1.389804e+02, 138.98 | 1.552785e+02, 155.279 | 2.275452e+02, 227.545 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| pd_current_ua | 5.076010e-04, 0.000507601 | 2.548227e-05, 2.54823E-05 | 8.751254e-04, 0.000875125 | 4.692513e-02, 0.0469251 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| tok_a | 1.067486e-06 | 1.156813e-06 | 1.120440e-06 | 1.048159e-06 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| tok_b | 3.488858e-07 | 4.414127e-07 | 4.024617e-07 | 3.257988e-07 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| tok_c | 9.162581e-06 | 1.002264e-05 | 9.952580e-06 | 8.594592e-06 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| ts_a | 1.113429e-06 | 1.167946e-06 | 1.146997e-06 | 1.100316e-06 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| ts_b | 3.912908e-07 | 4.481150e-07 | 4.287682e-07 | 3.671218e-07 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| ts_c | 9.539238e-06 | 9.862939e-06 | 9.831206e-06 | 9.492946e-06 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| vr_v | 3.292415e-01 | 3.265480e-01 | 3.178051e-01 | 3.339651e-01 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| vg_v | 2.483994e-01 | 2.264223e-01 | 2.273182e-01 | 2.680025e-01 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| current_ua | 1.841898e+02, 184.19 | 1.449344e+02, 144.934 | 1.629629e+02, 162.963 | 2.413787e+02, 241.379 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| pd_current_ua | 6.535849e-04, 0.000653585 | 2.832827e-05, 2.83283E-05 | 1.060010e-03, 0.00106001 | 7.345925e-02, 0.0734593 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| tok_a | 1.104498e-06 | 1.240966e-06 | 1.173757e-06 | 1.027851e-06 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| tok_b | 3.863885e-07 | 5.257990e-07 | 4.571853e-07 | 3.057623e-07 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| tok_c | 9.198806e-06 | 9.770494e-06 | 9.775653e-06 | 8.767734e-06 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
 | vdd_ok_fast | 1.350000e+00 | 1.250000e+00 | 1.250000e+00 | 1.450000e+00 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| vdd_ok | 1.209948e+00 | 1.227830e+00 | 1.219073e+00 | 1.217216e+00 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| time_ns | 113.556 | 153.491 | 139.593 | 100.43 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| time_en_ns | 113.556 | 153.491 | 139.593 | 100.43 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| time_ramp_fast_ns | 91.5651 | 140.764 | 121.074 | 67.7837 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| vdd_ok | 1.214839e+00 | 1.196312e+00 | 1.196957e+00 | 1.242321e+00 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| time_ns | 113.229 | 167.614 | 146.702 | 100.164 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| time_en_ns | 113.229 | 167.614 | 146.702 | 100.164 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| time_ramp_fast_ns | 92.2908 | 149.115 | 129.768 | 68.1218 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
 | time_ramp_slow_ns | 0 | 0 | 0 | 0 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| ib_ua | 19.6512 | 15.3031 | 18.6252 | 26.6185 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| vr_mv | 329.099 | 326.322 | 317.627 | 333.835 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| vg_mv | 248.118 | 225.978 | 226.972 | 267.733 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| ib_ua | 19.6547 | 15.3132 | 18.6335 | 26.6221 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| vr_mv | 329.242 | 326.548 | 317.805 | 333.965 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| vg_mv | 248.399 | 226.422 | 227.318 | 268.003 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
 | bias_ok_vdd_fast_mv | 1350 | 1250 | 1250 | 1450 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| bias_ok_vdd_mv | 1209.95 | 1227.83 | 1219.07 | 1217.22 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| bias_ok_vdd_mv | 1214.84 | 1196.31 | 1196.96 | 1242.32 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
 | bias_ok_edges_en | 1 | 1 | 1 | 1 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
 | bias_ok_edges_fast | 1 | 1 | 1 | 1 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
 | bias_ok_edges_slow | 1 | 1 | 1 | 1 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| bias_ok_early_ns | 382.483 |  | 19.448 | 906.474 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
-| bias_ok_early_en_ns | 46.27 |  | 19.448 | 52.423 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| bias_ok_early_ns | 340.432 | 92.445 | 55.553 | 725.212 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
+| bias_ok_early_en_ns | 8.931 |  |  | 72.465 | extracted sky130_fd_sc_hd__buf_2; schematic bias_gen |
 
 ### startup_slow
 
@@ -255,13 +255,13 @@ From `benches/startup_slow.sp`.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| tok | 8.962930e-04 | 9.809317e-04 | 9.739268e-04 | 8.415347e-04 | schematic |
-| vdd_ok | 1.196496e+00 | 1.213665e+00 | 1.204908e+00 | 1.205725e+00 | schematic |
-| ia_final | 1.965128e+01 | 1.530319e+01 | 1.862528e+01 | 2.661849e+01 | schematic |
-| ia_ok | 1.907015e+01 | 1.505171e+01 | 1.834360e+01 | 2.561719e+01 | schematic |
-| bias_ok_vdd_mv | 1196.5 | 1213.66 | 1204.91 | 1205.72 | schematic |
+| tok | 8.968821e-04 | 9.496915e-04 | 9.523876e-04 | 8.577401e-04 | schematic |
+| vdd_ok | 1.197291e+00 | 1.174614e+00 | 1.177984e+00 | 1.229223e+00 | schematic |
+| ia_final | 1.965472e+01 | 1.531329e+01 | 1.863356e+01 | 2.662217e+01 | schematic |
+| ia_ok | 1.911107e+01 | 1.473258e+01 | 1.817306e+01 | 2.583104e+01 | schematic |
+| bias_ok_vdd_mv | 1197.29 | 1174.61 | 1177.98 | 1229.22 | schematic |
 | bias_ok_edges | 1 | 1 | 1 | 1 | schematic |
-| ib_at_ok_pct | 97.0428 | 98.3567 | 98.4876 | 96.2383 | schematic |
+| ib_at_ok_pct | 97.234 | 96.2078 | 97.5287 | 97.0283 | schematic |
 
 ### vr_loop
 
@@ -269,21 +269,21 @@ From `benches/vr_loop.sp`.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| vr_track_mv | 324.241 | 320.525 | 312.524 | 331.723 | schematic |
-| phase_margin_deg_both | 78.8326 | 78.6766 | 78.7787 | 82.7275 | schematic |
-| unity_gain_mhz_both | 3.46661 | 2.91676 | 2.70811 | 3.06232 | schematic |
-| gain_margin_db_both | 56.653 | 56.8879 | 57.6695 | 59.3658 | schematic |
-| dc_gain_db_both | 49.2035 | 55.8381 | 48.1052 | 35.7435 | schematic |
-| phase_margin_deg_one | 80.0852 | 79.9955 | 80.0374 | 83.5374 | schematic |
-| unity_gain_mhz_one | 3.49938 | 2.94098 | 2.7345 | 3.10139 | schematic |
-| gain_margin_db_one | 55.9919 | 56.298 | 57.0922 | 58.6194 | schematic |
-| dc_gain_db_one | 49.2037 | 55.8389 | 48.1055 | 35.7435 | schematic |
-| phase_margin_deg_none | 81.3909 | 81.3633 | 81.3512 | 84.3946 | schematic |
-| unity_gain_mhz_none | 3.53135 | 2.96425 | 2.76035 | 3.141 | schematic |
-| gain_margin_db_none | 55.2284 | 55.6304 | 56.4415 | 57.7429 | schematic |
-| dc_gain_db_none | 49.204 | 55.8396 | 48.1058 | 35.7435 | schematic |
-| phase_margin_deg | 78.8326 | 78.6766 | 78.7787 | 82.7275 | schematic |
-| gain_margin_db | 55.2284 | 55.6304 | 56.4415 | 57.7429 | schematic |
+| vr_track_mv | 324.381 | 320.747 | 312.696 | 331.849 | extracted sh_channel; schematic sh_ota, sh_cmfb |
+| phase_margin_deg_both | 78.6805 | 78.5123 | 78.6314 | 82.6182 | extracted sh_channel; schematic sh_ota, sh_cmfb |
+| unity_gain_mhz_both | 3.46357 | 2.91987 | 2.70738 | 3.05866 | extracted sh_channel; schematic sh_ota, sh_cmfb |
+| gain_margin_db_both | 56.6996 | 56.9201 | 57.708 | 59.4183 | extracted sh_channel; schematic sh_ota, sh_cmfb |
+| dc_gain_db_both | 49.2152 | 55.8403 | 48.1222 | 35.7585 | extracted sh_channel; schematic sh_ota, sh_cmfb |
+| phase_margin_deg_one | 80.0101 | 79.9104 | 79.9637 | 83.4806 | extracted sh_channel; schematic sh_ota, sh_cmfb |
+| unity_gain_mhz_one | 3.49864 | 2.9459 | 2.73558 | 3.10045 | extracted sh_channel; schematic sh_ota, sh_cmfb |
+| gain_margin_db_one | 56.0121 | 56.3079 | 57.1062 | 58.6424 | extracted sh_channel; schematic sh_ota, sh_cmfb |
+| dc_gain_db_one | 49.2154 | 55.8411 | 48.1225 | 35.7586 | extracted sh_channel; schematic sh_ota, sh_cmfb |
+| phase_margin_deg_none | 81.4 | 81.3641 | 81.3583 | 84.3969 | extracted sh_channel; schematic sh_ota, sh_cmfb |
+| unity_gain_mhz_none | 3.53284 | 2.9709 | 2.76319 | 3.14288 | extracted sh_channel; schematic sh_ota, sh_cmfb |
+| gain_margin_db_none | 55.2196 | 55.6176 | 56.4302 | 57.732 | extracted sh_channel; schematic sh_ota, sh_cmfb |
+| dc_gain_db_none | 49.2156 | 55.8419 | 48.1227 | 35.7586 | extracted sh_channel; schematic sh_ota, sh_cmfb |
+| phase_margin_deg | 78.6805 | 78.5123 | 78.6314 | 82.6182 | extracted sh_channel; schematic sh_ota, sh_cmfb |
+| gain_margin_db | 55.2196 | 55.6176 | 56.4302 | 57.732 | extracted sh_channel; schematic sh_ota, sh_cmfb |
 
 ### logic
 
@@ -303,5 +303,207 @@ From `make -s flow`.
 | setup_slack_ns | 0.9614 | none |
 | hold_slack_ns | 0.2143 | none |
 | violations | 0 | none |
+
+### model
+
+From `python3 -m model.bench`.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Netlist |
+|---|---|---|---|---|---|
+| sndr_db | 47.5171 | 48.5677 | 47.1202 | 45.6171 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| sfdr_db | 71.609 | 71.6143 | 61.5508 | 55.9484 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| sndr_noiseless_db | 69.0279 | 68.8463 | 60.4657 | 54.3803 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| sfdr_noiseless_db | 69.3865 | 72.0675 | 60.7336 | 55.465 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| agreement_mv | 0.0509896 | 0.0310639 | 0.0761176 | 0.0220787 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| step_model_error_mv | 0.0509896 | -0.0310639 | 0.0761176 | 0.0220787 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| step_error_mv | 0.0351404 | 0.306131 | 0.225981 | 0.251142 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| step_error_model_mv | 0.0878995 | 0.348104 | 0.26757 | -0.0203941 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| step_channel_b | 0 | 0 | 0 | 0 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| drift_tau_ns | 137.806 | 34.7266 | 41.9245 | 77.7438 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| offset_a_mv | 12.5119 | 9.18526 | 9.97806 | 18.3133 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| gain_a | 0.918397 | 0.923834 | 0.924668 | 0.896591 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| second_a_per_v | -0.00039341 | -0.000384494 | -0.00101322 | -0.00367458 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| third_a_per_v2 | -0.00783875 | -0.00682549 | -0.0215619 | -0.03777 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| delay_a_ps | -223.595 | 736.306 | 66.8404 | -322.82 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| memory_a_ppm | -119.831 | -471.574 | -363.124 | 28.6334 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| hold_error_a_ppm | 0.00122642 | 0.0129767 | 0.0115266 | 12.6341 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| slew_a_v_per_ns | 0.175828 | 0.131417 | 0.135646 | 0.180059 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| hold_tau_a_ns | 1.8085 | 1.78698 | 1.80805 | 4.52617 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| feedthrough_a_db | -72.0096 | -72.9275 | -71.3496 | -69.2639 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| offset_b_mv | 12.517 | 9.1983 | 9.97418 | 18.3133 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| gain_b | 0.918384 | 0.923572 | 0.924585 | 0.896399 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| second_b_per_v | -0.000370515 | -0.000196126 | -0.000894864 | -0.00418785 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| third_b_per_v2 | -0.00772353 | -0.00467523 | -0.0207956 | -0.0373642 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| delay_b_ps | -225.201 | 744.858 | 70.4625 | -327.764 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| memory_b_ppm | -98.3645 | -481.814 | -358.955 | -84.3329 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| hold_error_b_ppm | 1.10592e-06 | 0.00857039 | 0.00367335 | 18.8945 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| slew_b_v_per_ns | 0.174714 | 0.132032 | 0.13604 | 0.18037 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| hold_tau_b_ns | 1.24633 | 1.73592 | 1.67498 | 5.23496 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| feedthrough_b_db | -71.9937 | -72.9488 | -71.3223 | -69.68 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| skew_ps | 1.60578 | -8.55215 | -3.62213 | 4.9437 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_ktc_uv | 128.748 | 122.821 | 137.662 | 137.662 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_hold_uv | 697.044 | 601.812 | 694.577 | 813.197 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_reset_uv | 274.768 | 249.55 | 291.204 | 307.028 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_total_uv | 1087.16 | 968.369 | 1124.54 | 1236.38 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| poly_noise_ratio | 1 | 1 | 1 | 1 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| transient_seconds | 43.9248 | 44.1801 | 43.2664 | 38.6935 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_seconds | 2.83181 | 3.37616 | 4.14921 | 1.44027 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+
+Mismatch samples:
+
+| Figure | Corner | Samples | Mean | Sigma | Least | Greatest | Netlist |
+|---|---|---|---|---|---|---|---|
+| sndr_db | ff_hot | 10 | 39.3292 | 2.91 | 34.7837 | 43.8788 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| sfdr_db | ff_hot | 10 | 41.506 | 3.99 | 35.624 | 48.3651 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| sndr_noiseless_db | ff_hot | 10 | 40.6806 | 3.84 | 35.1614 | 47.6429 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| sfdr_noiseless_db | ff_hot | 10 | 41.5251 | 4.02 | 35.6425 | 48.4309 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| agreement_mv | ff_hot | 10 | 0.0393427 | 0.039 | 0.000207875 | 0.109889 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| step_model_error_mv | ff_hot | 10 | 0.0300969 | 0.0472 | -0.0376493 | 0.109889 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| step_error_mv | ff_hot | 10 | 0.240556 | 0.134 | 0.0338493 | 0.461262 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| step_error_model_mv | ff_hot | 10 | -0.0188093 | 0.0461 | -0.0827094 | 0.070639 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| step_channel_b | ff_hot | 10 | 0 | 0 | 0 | 0 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| drift_tau_ns | ff_hot | 10 | 75.5753 | 6.3 | 67.2604 | 89.3018 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| offset_a_mv | ff_hot | 10 | 19.0074 | 3.39 | 13.598 | 23.0523 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| gain_a | ff_hot | 10 | 0.896265 | 0.00518 | 0.889387 | 0.904185 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| second_a_per_v | ff_hot | 10 | -0.00367236 | 0.00152 | -0.0065218 | -0.00158435 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| third_a_per_v2 | ff_hot | 10 | -0.0350896 | 0.00681 | -0.0421583 | -0.0226394 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| delay_a_ps | ff_hot | 10 | -320.574 | 12.5 | -337.284 | -298.383 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| memory_a_ppm | ff_hot | 10 | 26.5671 | 64.6 | -98.4761 | 116.223 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| hold_error_a_ppm | ff_hot | 10 | 38.534 | 65.6 | 5.61839e-08 | 219.094 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| slew_a_v_per_ns | ff_hot | 10 | 0.181635 | 0.00994 | 0.166752 | 0.197344 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| hold_tau_a_ns | ff_hot | 10 | 4.22551 | 1.71 | 1.18665 | 7.41434 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| feedthrough_a_db | ff_hot | 10 | -69.325 | 0.445 | -70.0716 | -68.8332 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| offset_b_mv | ff_hot | 10 | 17.9359 | 4.48 | 10.0462 | 23.3722 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| gain_b | ff_hot | 10 | 0.8964 | 0.00671 | 0.88136 | 0.904018 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| second_b_per_v | ff_hot | 10 | -0.0037295 | 0.00168 | -0.00615593 | -0.000732723 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| third_b_per_v2 | ff_hot | 10 | -0.0338107 | 0.006 | -0.0399356 | -0.0230496 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| delay_b_ps | ff_hot | 10 | -324.667 | 13.6 | -341.013 | -302.334 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| memory_b_ppm | ff_hot | 10 | -67.5281 | 58.1 | -156.695 | 12.732 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| hold_error_b_ppm | ff_hot | 10 | 60.4291 | 88 | 0.319532 | 216.993 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| slew_b_v_per_ns | ff_hot | 10 | 0.178704 | 0.0101 | 0.159819 | 0.195043 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| hold_tau_b_ns | ff_hot | 10 | 4.85063 | 2.13 | 2.77878 | 9.25355 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| feedthrough_b_db | ff_hot | 10 | -69.7398 | 0.445 | -70.6559 | -69.224 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| skew_ps | ff_hot | 10 | 4.09252 | 8.44 | -11.0821 | 17.7534 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_ktc_uv | ff_hot | 10 | 137.662 | 0 | 137.662 | 137.662 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_hold_uv | ff_hot | 10 | 814.038 | 8.48 | 805.731 | 826.717 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_reset_uv | ff_hot | 10 | 306.32 | 4.04 | 301.338 | 314.072 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_total_uv | ff_hot | 10 | 1235.38 | 11.7 | 1223.11 | 1260.51 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| poly_noise_ratio | ff_hot | 10 | 1 | 7.07e-07 | 0.999998 | 1 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| transient_seconds | ff_hot | 10 | 43.0324 | 2.67 | 38.8171 | 46.713 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_seconds | ff_hot | 10 | 4.40093 | 1.07 | 2.45889 | 5.6452 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| sndr_db | ss_cold | 10 | 42.3851 | 3.67 | 37.9072 | 48.218 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| sfdr_db | ss_cold | 10 | 45.5683 | 7.22 | 38.6782 | 60.633 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| sndr_noiseless_db | ss_cold | 10 | 44.8458 | 6.63 | 38.3158 | 58.6959 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| sfdr_noiseless_db | ss_cold | 10 | 45.4951 | 7.08 | 38.6982 | 60.269 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| agreement_mv | ss_cold | 10 | 0.058697 | 0.0547 | 0.0122603 | 0.180107 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| step_model_error_mv | ss_cold | 10 | -0.0347326 | 0.0741 | -0.180107 | 0.119822 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| step_error_mv | ss_cold | 10 | 0.312429 | 0.387 | -0.129701 | 1.15614 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| step_error_model_mv | ss_cold | 10 | 0.418664 | 0.266 | 0.217179 | 1.04013 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| step_channel_b | ss_cold | 10 | 0 | 0 | 0 | 0 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| drift_tau_ns | ss_cold | 10 | 13.9078 | 4.59 | 9.60149 | 24.7173 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| offset_a_mv | ss_cold | 10 | 10.0307 | 3.46 | 3.65156 | 14.0803 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| gain_a | ss_cold | 10 | 0.923492 | 0.00161 | 0.920875 | 0.926027 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| second_a_per_v | ss_cold | 10 | -0.000514843 | 0.000637 | -0.00178073 | 0.000551791 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| third_a_per_v2 | ss_cold | 10 | -0.0109931 | 0.00809 | -0.0327899 | -0.00559394 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| delay_a_ps | ss_cold | 10 | 738.544 | 67 | 628.546 | 833.589 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| memory_a_ppm | ss_cold | 10 | -567.855 | 361 | -1413.12 | -294.402 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| hold_error_a_ppm | ss_cold | 10 | 3.76351 | 4.9 | 0.000106629 | 12.3813 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| slew_a_v_per_ns | ss_cold | 10 | 0.132052 | 0.00994 | 0.119924 | 0.149756 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| hold_tau_a_ns | ss_cold | 10 | 2.43994 | 0.649 | 1.39335 | 3.28573 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| feedthrough_a_db | ss_cold | 10 | -73.375 | 0.873 | -75.629 | -72.4931 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| offset_b_mv | ss_cold | 10 | 9.37251 | 3.01 | 4.68414 | 13.1334 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| gain_b | ss_cold | 10 | 0.923319 | 0.00128 | 0.921103 | 0.925081 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| second_b_per_v | ss_cold | 10 | 0.000647995 | 0.00157 | -0.000723612 | 0.00423044 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| third_b_per_v2 | ss_cold | 10 | -0.00538606 | 0.00993 | -0.0271434 | 0.00955188 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| delay_b_ps | ss_cold | 10 | 746.133 | 105 | 612.229 | 952.121 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| memory_b_ppm | ss_cold | 10 | -688.324 | 394 | -1523.22 | -210.132 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| hold_error_b_ppm | ss_cold | 10 | 31.7361 | 54 | 7.74623e-05 | 159.853 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| slew_b_v_per_ns | ss_cold | 10 | 0.130098 | 0.00544 | 0.122629 | 0.142196 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| hold_tau_b_ns | ss_cold | 10 | 3.04274 | 1.5 | 1.36568 | 6.13584 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| feedthrough_b_db | ss_cold | 10 | -73.2312 | 0.843 | -75.2727 | -72.4855 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| skew_ps | ss_cold | 10 | -7.5894 | 74.5 | -118.531 | 114.208 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_ktc_uv | ss_cold | 10 | 122.821 | 0 | 122.821 | 122.821 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_hold_uv | ss_cold | 10 | 600.886 | 4.51 | 595.41 | 608.852 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_reset_uv | ss_cold | 10 | 248.797 | 5.9 | 239.213 | 257.242 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_total_uv | ss_cold | 10 | 966.118 | 13.6 | 941.35 | 982.425 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| poly_noise_ratio | ss_cold | 10 | 1 | 6.99e-07 | 0.999998 | 1 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| transient_seconds | ss_cold | 10 | 43.7713 | 2.88 | 40.5834 | 49.3263 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_seconds | ss_cold | 10 | 3.24455 | 0.273 | 2.88738 | 3.79414 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| sndr_db | ss_hot | 10 | 41.088 | 3.17 | 36.3661 | 45.6151 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| sfdr_db | ss_hot | 10 | 43.5327 | 5.3 | 36.8197 | 52.7674 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| sndr_noiseless_db | ss_hot | 10 | 42.8997 | 4.72 | 36.7605 | 50.5135 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| sfdr_noiseless_db | ss_hot | 10 | 43.5682 | 5.36 | 36.8202 | 53.0242 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| agreement_mv | ss_hot | 10 | 0.0879283 | 0.0634 | 0.000355073 | 0.186497 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| step_model_error_mv | ss_hot | 10 | 0.0538333 | 0.0969 | -0.17012 | 0.186497 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| step_error_mv | ss_hot | 10 | 0.14251 | 0.2 | -0.263876 | 0.434183 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| step_error_model_mv | ss_hot | 10 | 0.271375 | 0.0789 | 0.162074 | 0.390921 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| step_channel_b | ss_hot | 10 | 0 | 0 | 0 | 0 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| drift_tau_ns | ss_hot | 10 | 121.683 | 309 | 6.23957 | 999.991 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| offset_a_mv | ss_hot | 10 | 10.8081 | 3.88 | 3.55763 | 15.3642 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| gain_a | ss_hot | 10 | 0.924417 | 0.00149 | 0.922221 | 0.926657 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| second_a_per_v | ss_hot | 10 | -0.00137989 | 0.00176 | -0.00337168 | 0.00209402 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| third_a_per_v2 | ss_hot | 10 | -0.0310337 | 0.0157 | -0.0729429 | -0.0202329 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| delay_a_ps | ss_hot | 10 | 68.7799 | 62.8 | -21.605 | 166.973 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| memory_a_ppm | ss_hot | 10 | -369.068 | 107 | -531.584 | -220.08 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| hold_error_a_ppm | ss_hot | 10 | 4.68516 | 8.51 | 0.000580314 | 27.4821 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| slew_a_v_per_ns | ss_hot | 10 | 0.136635 | 0.00772 | 0.128216 | 0.151001 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| hold_tau_a_ns | ss_hot | 10 | 2.47165 | 0.719 | 1.51221 | 3.58118 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| feedthrough_a_db | ss_hot | 10 | -72.077 | 1.45 | -75.6009 | -70.626 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| offset_b_mv | ss_hot | 10 | 9.93679 | 3.48 | 4.35491 | 14.0186 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| gain_b | ss_hot | 10 | 0.924733 | 0.00112 | 0.922919 | 0.926323 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| second_b_per_v | ss_hot | 10 | -0.000582579 | 0.00156 | -0.00279578 | 0.00284695 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| third_b_per_v2 | ss_hot | 10 | -0.029668 | 0.0143 | -0.0630852 | -0.018409 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| delay_b_ps | ss_hot | 10 | 74.1937 | 72 | -25.2443 | 194.148 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| memory_b_ppm | ss_hot | 10 | -361.8 | 93 | -503.73 | -213.385 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| hold_error_b_ppm | ss_hot | 10 | 22.6595 | 37.2 | 0.00303287 | 95.1583 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| slew_b_v_per_ns | ss_hot | 10 | 0.135544 | 0.00424 | 0.130125 | 0.145521 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| hold_tau_b_ns | ss_hot | 10 | 3.01394 | 1.58 | 1.64223 | 5.82448 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| feedthrough_b_db | ss_hot | 10 | -71.97 | 1.63 | -75.6862 | -70.3749 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| skew_ps | ss_hot | 10 | -5.41376 | 38.7 | -69.1072 | 58.8823 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_ktc_uv | ss_hot | 10 | 137.662 | 0 | 137.662 | 137.662 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_hold_uv | ss_hot | 10 | 693.576 | 4.2 | 688.348 | 700.388 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_reset_uv | ss_hot | 10 | 290.784 | 7.71 | 279.744 | 302.321 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_total_uv | ss_hot | 10 | 1123.03 | 18.1 | 1096.55 | 1153.05 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| poly_noise_ratio | ss_hot | 10 | 0.999999 | 6.99e-07 | 0.999998 | 1 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| transient_seconds | ss_hot | 10 | 44.9957 | 3.6 | 40.8201 | 53.2596 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_seconds | ss_hot | 10 | 3.18675 | 0.722 | 2.3605 | 4.38594 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| sndr_db | tt | 10 | 41.8342 | 3.28 | 37.1829 | 47.0896 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| sfdr_db | tt | 10 | 44.6694 | 6.68 | 37.6318 | 60.4711 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| sndr_noiseless_db | tt | 10 | 44.3622 | 6.18 | 37.6218 | 58.5046 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| sfdr_noiseless_db | tt | 10 | 44.7795 | 6.95 | 37.6322 | 61.4737 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| agreement_mv | tt | 10 | 0.0626272 | 0.053 | 0.0171294 | 0.203143 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| step_model_error_mv | tt | 10 | 0.0626272 | 0.053 | 0.0171294 | 0.203143 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| step_error_mv | tt | 10 | -0.0112631 | 0.0951 | -0.230952 | 0.0987715 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| step_error_model_mv | tt | 10 | 0.0898367 | 0.073 | -0.00446191 | 0.18856 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| step_channel_b | tt | 10 | 0 | 0 | 0 | 0 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| drift_tau_ns | tt | 10 | 98.9712 | 56.6 | 55.8895 | 248.47 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| offset_a_mv | tt | 10 | 13.1526 | 3.22 | 7.75713 | 17.5128 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| gain_a | tt | 10 | 0.918114 | 0.00106 | 0.916764 | 0.919663 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| second_a_per_v | tt | 10 | -0.000598154 | 0.000582 | -0.00138562 | 0.000494309 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| third_a_per_v2 | tt | 10 | -0.0111024 | 0.00501 | -0.0248447 | -0.00753604 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| delay_a_ps | tt | 10 | -217.76 | 25.2 | -246.512 | -169.034 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| memory_a_ppm | tt | 10 | -122.543 | 99.6 | -257.122 | 6.09461 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| hold_error_a_ppm | tt | 10 | 0.377608 | 0.675 | 6.94735e-10 | 2.12111 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| slew_a_v_per_ns | tt | 10 | 0.175051 | 0.0112 | 0.162601 | 0.195731 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| hold_tau_a_ns | tt | 10 | 1.9745 | 0.853 | 0.978484 | 3.35408 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| feedthrough_a_db | tt | 10 | -72.1948 | 0.431 | -73.2023 | -71.6312 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| offset_b_mv | tt | 10 | 12.3435 | 3.24 | 7.28349 | 16.5646 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| gain_b | tt | 10 | 0.918503 | 0.000629 | 0.917201 | 0.919514 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| second_b_per_v | tt | 10 | -0.000313965 | 0.000689 | -0.00158228 | 0.000941093 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| third_b_per_v2 | tt | 10 | -0.0105525 | 0.0045 | -0.021719 | -0.00693089 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| delay_b_ps | tt | 10 | -219.527 | 27.9 | -256.032 | -168.72 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| memory_b_ppm | tt | 10 | -123.671 | 62.2 | -252.447 | -66.1065 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| hold_error_b_ppm | tt | 10 | 2.79418 | 7.52 | 6.17905e-07 | 24.1137 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| slew_b_v_per_ns | tt | 10 | 0.173 | 0.00644 | 0.163699 | 0.187819 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| hold_tau_b_ns | tt | 10 | 2.41996 | 1.21 | 1.21355 | 5.04152 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| feedthrough_b_db | tt | 10 | -72.1125 | 0.475 | -73.2437 | -71.5817 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| skew_ps | tt | 10 | 1.76679 | 19.7 | -24.6293 | 41.8214 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_ktc_uv | tt | 10 | 128.748 | 0 | 128.748 | 128.748 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_hold_uv | tt | 10 | 695.761 | 4.4 | 690.568 | 702.875 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_reset_uv | tt | 10 | 273.981 | 4.8 | 267.492 | 281.182 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_total_uv | tt | 10 | 1084.59 | 11.4 | 1070.48 | 1103.46 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| poly_noise_ratio | tt | 10 | 1 | 6.99e-07 | 0.999998 | 1 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| transient_seconds | tt | 10 | 46.5024 | 3.03 | 43.2803 | 52.9873 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_seconds | tt | 10 | 3.3125 | 0.602 | 2.4324 | 4.1811 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 
 Not run by this sign-off: channel, phases.
