@@ -25,8 +25,9 @@ build/extracted/sh_channel.spice: build/layout/sh_channel.gds $(LAYOUT_CELLS:%=b
 build/layout/sh_channel_merged.spice: build/extracted/sh_channel.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py $< $@
 
-# Kit logic cells, likewise from Magic's extraction with merged fingers
-KIT_CELLS := and2_1 buf_2 clkbuf_4 clkinv_2 dfrbp_1 dlclkp_4 inv_2 inv_4 nand2_4 nand2_8 nand3_1 nand3_4
+# Kit logic cells, likewise from Magic's extraction with merged fingers; the
+# list is the one in layout/kit.toml
+KIT_CELLS := $(shell sed -n 's/^name = "sky130_fd_sc_hd__\(.*\)"$$/\1/p' layout/kit.toml)
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
 
 .PHONY: kit

@@ -1,5 +1,6 @@
 """Model bench: fits both channels to one transistor run and prints the model's figures."""
 
+import dataclasses
 import math
 import os
 import re
@@ -10,6 +11,8 @@ from string import Template
 
 import numpy as np
 
+from sampler.cputime import PATTERN as ANALYSIS_TIME
+from sampler.post import report
 from sampler.waveform import WaveformError, crossings, load, vector
 
 from . import extract, noise, record
@@ -61,7 +64,7 @@ def ngspice(deck, log):
     if done.returncode != 0 or ERROR.search(text):
         line = ERROR.search(text)
         raise BenchError(f"ngspice failed on {deck.name} ({line[0].strip() if line else f'exit {done.returncode}'}), see {log}")
-    seconds = re.findall(r"Total analysis time \(seconds\) = (\S+)", text)
+    seconds = ANALYSIS_TIME.findall(text)
     if not seconds:
         raise BenchError(f"{log} has no analysis time")
     return text, float(seconds[-1])
@@ -127,7 +130,7 @@ def channels_from(waves, schedule, vdd):
         if np.any((ramp["instant"] < schedule.ramp_start) | (ramp["instant"] > schedule.ramp_stop)):
             raise WaveformError(f"channel {name} took a ramp sample outside the ramp")
         delay = extract.sampling_delay(channel, ramp, signal, hold_error, record.HOLD_TIME)
-        fitted[name] = (Channel(offset, gain, second, third, delay, memory, hold_error, slew, tau, feedthrough[name]), taken)
+        fitted[name] = (dataclasses.replace(channel, delay=delay), taken)
     return fitted, drift_tau
 
 
@@ -224,7 +227,7 @@ def main():
         if not math.isfinite(value):
             print(f"model bench: figure {name} is {value}", file=sys.stderr)
             return 1
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 

@@ -157,11 +157,7 @@ def feedthrough(waves, start, stop, hertz):
         raise WaveformError("the feedthrough window is not in the record")
 
     def phasor(value):
-        t = time[window]
-        phase = 2 * np.pi * hertz * t
-        basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones_like(t), t - t[0]))
-        (cosine, sine, *_), *_ = np.linalg.lstsq(basis, value[window], rcond=None)
-        return complex(cosine, -sine)
+        return measure.sine_phasor(time[window], value[window], hertz)
 
     source = phasor(vector(waves, "vin"))
     if abs(source) < 1e-3:

@@ -105,15 +105,21 @@ def spectrum_figures(record, signal_bin):
     return sndr, sfdr
 
 
-def sine_amplitude(time, value, frequency):
-    """Amplitude of the component at frequency, fitted with offset and slope."""
+def sine_phasor(time, value, frequency):
+    """Complex amplitude of the component at frequency (cosine real, sine
+    imaginary and negative), fitted with offset and slope."""
     time = np.asarray(time, dtype=float)
     if time.size < 4:
         raise WaveformError("too few points for a sine fit")
     phase = 2 * np.pi * frequency * time
     basis = np.column_stack((np.sin(phase), np.cos(phase), np.ones_like(time), time - time[0]))
-    coefficients, *_ = np.linalg.lstsq(basis, value, rcond=None)
-    return float(np.hypot(coefficients[0], coefficients[1]))
+    (sine, cosine, *_), *_ = np.linalg.lstsq(basis, value, rcond=None)
+    return complex(cosine, -sine)
+
+
+def sine_amplitude(time, value, frequency):
+    """Amplitude of the component at frequency, fitted with offset and slope."""
+    return abs(sine_phasor(time, value, frequency))
 
 
 def relative_error_pct(value, final):
