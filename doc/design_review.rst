@@ -325,7 +325,7 @@ extracted channel next to the schematic figures.
        lvt models' current density depends on the finger width. The CMFB
        wiring was not the cause (doc/failures/sh-channel-layout-wiring.md).
      - signoff run signoff/channel.toml (row channel_settling, extracted),
-       in the clean-clone CI run at commit a090687 on the unit array of row
+       in the clean-clone CI run at commit b15b84b on the unit array of row
        L2: 0.022%, 0.048%, 0.019% and -0.050% at tt, ss_cold, ss_hot and
        ff_hot, and SIGNOFF PASS with DRC, LVS and the planted layout fault
        caught.
@@ -362,9 +362,9 @@ extracted channel next to the schematic figures.
        and for the kit logic cells, which hold about half of the whole
        circuit's transistors. wake's unused clock source no longer runs, and
        offset and wake_ramp solve with KLU (layout/README.md).
-     - .ci/run on a clean clone at commit a090687: 170 ngspice runs and 106.2
-       CPU minutes of analysis time, model included, the longest 5.0
-       minutes (wake at ff_hot), in about 16 minutes of wall time on 8
+     - .ci/run on a clean clone at commit b15b84b: 170 ngspice runs and 119.7
+       CPU minutes of analysis time, model included, the longest 5.5
+       minutes (wake at ff_hot), in about 18 minutes of wall time on 8
        cores.
    * - L5
      - major

@@ -80,7 +80,7 @@ With en low the header and the supply detector's own switch are off, vdda and ev
 
 ### Results
 
-Figures from benches/startup.sp (startup) and benches/startup_slow.sp (startup_slow), `signoff sim signoff/sampler.toml BENCH --corner C`, run by hand on the cell of commit 899e509, schematic. The start-up times after en are the same in the clean-clone CI run on a090687.
+Figures from benches/startup.sp (startup) and benches/startup_slow.sp (startup_slow), `signoff sim signoff/sampler.toml BENCH --corner C`, run by hand on the cell of commit 899e509, schematic. The start-up times after en are the same in the clean-clone CI run on b15b84b.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|

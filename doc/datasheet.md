@@ -346,8 +346,8 @@ From `python3 -m model.bench`.
 | noise_reset_uv | 274.768 | 249.55 | 291.204 | 307.028 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 | noise_total_uv | 1087.16 | 968.369 | 1124.54 | 1236.38 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 | poly_noise_ratio | 1 | 1 | 1 | 1 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
-| transient_seconds | 43.9248 | 44.1801 | 43.2664 | 38.6935 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
-| noise_seconds | 2.83181 | 3.37616 | 4.14921 | 1.44027 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| transient_seconds | 61.5391 | 72.5064 | 57.806 | 61.5677 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_seconds | 3.80752 | 4.55652 | 5.05228 | 1.88027 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 
 Mismatch samples:
 
@@ -389,8 +389,8 @@ Mismatch samples:
 | noise_reset_uv | ff_hot | 10 | 306.32 | 4.04 | 301.338 | 314.072 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 | noise_total_uv | ff_hot | 10 | 1235.38 | 11.7 | 1223.11 | 1260.51 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 | poly_noise_ratio | ff_hot | 10 | 1 | 7.07e-07 | 0.999998 | 1 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
-| transient_seconds | ff_hot | 10 | 43.0324 | 2.67 | 38.8171 | 46.713 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
-| noise_seconds | ff_hot | 10 | 4.40093 | 1.07 | 2.45889 | 5.6452 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| transient_seconds | ff_hot | 10 | 42.2347 | 2.03 | 39.3182 | 44.991 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_seconds | ff_hot | 10 | 4.26289 | 1.27 | 2.22498 | 6.27904 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 | sndr_db | ss_cold | 10 | 42.3851 | 3.67 | 37.9072 | 48.218 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 | sfdr_db | ss_cold | 10 | 45.5683 | 7.22 | 38.6782 | 60.633 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 | sndr_noiseless_db | ss_cold | 10 | 44.8458 | 6.63 | 38.3158 | 58.6959 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
@@ -427,8 +427,8 @@ Mismatch samples:
 | noise_reset_uv | ss_cold | 10 | 248.797 | 5.9 | 239.213 | 257.242 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 | noise_total_uv | ss_cold | 10 | 966.118 | 13.6 | 941.35 | 982.425 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 | poly_noise_ratio | ss_cold | 10 | 1 | 6.99e-07 | 0.999998 | 1 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
-| transient_seconds | ss_cold | 10 | 43.7713 | 2.88 | 40.5834 | 49.3263 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
-| noise_seconds | ss_cold | 10 | 3.24455 | 0.273 | 2.88738 | 3.79414 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| transient_seconds | ss_cold | 10 | 52.3471 | 7.38 | 44.3929 | 65.1019 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_seconds | ss_cold | 10 | 3.30225 | 0.296 | 2.97111 | 3.88931 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 | sndr_db | ss_hot | 10 | 41.088 | 3.17 | 36.3661 | 45.6151 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 | sfdr_db | ss_hot | 10 | 43.5327 | 5.3 | 36.8197 | 52.7674 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 | sndr_noiseless_db | ss_hot | 10 | 42.8997 | 4.72 | 36.7605 | 50.5135 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
@@ -465,8 +465,8 @@ Mismatch samples:
 | noise_reset_uv | ss_hot | 10 | 290.784 | 7.71 | 279.744 | 302.321 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 | noise_total_uv | ss_hot | 10 | 1123.03 | 18.1 | 1096.55 | 1153.05 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 | poly_noise_ratio | ss_hot | 10 | 0.999999 | 6.99e-07 | 0.999998 | 1 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
-| transient_seconds | ss_hot | 10 | 44.9957 | 3.6 | 40.8201 | 53.2596 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
-| noise_seconds | ss_hot | 10 | 3.18675 | 0.722 | 2.3605 | 4.38594 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| transient_seconds | ss_hot | 10 | 47.9834 | 4.88 | 42.3157 | 56.0527 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_seconds | ss_hot | 10 | 3.03953 | 0.741 | 2.18755 | 4.46382 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 | sndr_db | tt | 10 | 41.8342 | 3.28 | 37.1829 | 47.0896 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 | sfdr_db | tt | 10 | 44.6694 | 6.68 | 37.6318 | 60.4711 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 | sndr_noiseless_db | tt | 10 | 44.3622 | 6.18 | 37.6218 | 58.5046 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
@@ -503,7 +503,7 @@ Mismatch samples:
 | noise_reset_uv | tt | 10 | 273.981 | 4.8 | 267.492 | 281.182 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 | noise_total_uv | tt | 10 | 1084.59 | 11.4 | 1070.48 | 1103.46 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 | poly_noise_ratio | tt | 10 | 1 | 6.99e-07 | 0.999998 | 1 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
-| transient_seconds | tt | 10 | 46.5024 | 3.03 | 43.2803 | 52.9873 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
-| noise_seconds | tt | 10 | 3.3125 | 0.602 | 2.4324 | 4.1811 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| transient_seconds | tt | 10 | 46.1605 | 5.2 | 39.0858 | 54.3617 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
+| noise_seconds | tt | 10 | 3.33743 | 0.918 | 2.26557 | 4.54971 | extracted sh_channel, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkinv_2, sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__nand2_8, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand3_4; schematic bias_gen |
 
 Not run by this sign-off: channel, phases.
