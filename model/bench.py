@@ -15,7 +15,7 @@ from sampler.cputime import PATTERN as ANALYSIS_TIME
 from sampler.post import report
 from sampler.waveform import WaveformError, crossings, load, vector
 
-from . import extract, noise, record
+from . import extract, noise, record, saved
 from .channel import Channel
 from .schedule import FEEDTHROUGH_FREQUENCY, Schedule
 
@@ -183,6 +183,7 @@ def run(folder, header, netlist, vdd, celsius, seed):
     sigma = math.sqrt(noise.total(ktc, hold_rms, reset_rms))
 
     channels = [fitted["a"][0], fitted["b"][0]]
+    saved.write(folder, channels, sigma, seed)
     figures = record.figures(channels, sigma, seed)
     figures |= {
         "agreement_mv": 1e3 * abs(model_error),

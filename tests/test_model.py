@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import extract, noise, record
+from model import extract, noise, record, saved
 from model.bench import BenchError, echoed, open_channel
 from model.channel import Channel
 from model.schedule import CLOCK_PERIOD, Schedule, fall
@@ -314,3 +314,23 @@ def test_echoed_values_must_be_single_and_finite():
     for text in ("", "hold_rms = 1\nhold_rms = 2\n", "hold_rms = nan\n", "hold_rms = \n"):
         with pytest.raises((BenchError, ValueError)):
             echoed(text, "hold_rms")
+
+
+def test_saved_channels_read_back_in_order(tmp_path):
+    first, second = channel(offset=1e-3, delay=-2e-10), channel(offset=-2e-3, delay=-1e-10)
+    saved.write(tmp_path, [first, second], 1.1e-3, 7)
+    channels, sigma, seed = saved.read(tmp_path)
+    assert channels == [first, second]
+    assert (sigma, seed) == (1.1e-3, 7)
+
+
+def test_saved_channels_refuse_missing_or_garbled_files(tmp_path):
+    with pytest.raises(saved.SavedError):
+        saved.read(tmp_path)
+    saved.write(tmp_path, [channel(), channel()], 1e-3, 1)
+    path = tmp_path / saved.NAME
+    text = path.read_text()
+    for garbled in (text[:40], text.replace('"gain"', '"gian"'), text.replace('"noise_sigma": 0.001', '"noise_sigma": -1')):
+        path.write_text(garbled)
+        with pytest.raises(saved.SavedError):
+            saved.read(tmp_path)
