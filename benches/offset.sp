@@ -20,7 +20,7 @@ Xdut vdd 0 inp inn clk en outap outan outbp outbn channel_pair
 Xload outap outan outbp outbn 0 next_stage
 
 .save v(outap) v(outan) v(outbp) v(outbn)
-+ v(xdut.phi1e_a) v(xdut.phi2_a) v(xdut.phi1e_b) v(xdut.phi2_b)
++ v(xdut.xcore.phi1e_a) v(xdut.xcore.phi2_a) v(xdut.xcore.phi1e_b) v(xdut.xcore.phi2_b)
 
 .options klu
 
@@ -28,10 +28,10 @@ Xload outap outan outbp outbn 0 next_stage
 tran 50p 500n 0 1n
 let vouta = v(outap) - v(outan)
 let voutb = v(outbp) - v(outbn)
-let phi1e_a = v(xdut.phi1e_a)
-let phi2_a = v(xdut.phi2_a)
-let phi1e_b = v(xdut.phi1e_b)
-let phi2_b = v(xdut.phi2_b)
+let phi1e_a = v(xdut.xcore.phi1e_a)
+let phi2_a = v(xdut.xcore.phi2_a)
+let phi1e_b = v(xdut.xcore.phi1e_b)
+let phi2_b = v(xdut.xcore.phi2_b)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

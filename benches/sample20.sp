@@ -24,9 +24,9 @@ Xload outap outan outbp outbn 0 next_stage
 Cvalid valid 0 10f
 
 .save v(outap) v(outan) v(valid) v(clk) i(Vdd)
-+ v(xdut.phi1_a) v(xdut.phi1e_a) v(xdut.phi2_a)
-+ v(xdut.phi1_b) v(xdut.phi1e_b) v(xdut.phi2_b) v(xdut.s1_b)
-+ v(xdut.vr) v(xdut.vg)
++ v(xdut.xcore.phi1_a) v(xdut.xcore.phi1e_a) v(xdut.xcore.phi2_a)
++ v(xdut.xcore.phi1_b) v(xdut.xcore.phi1e_b) v(xdut.xcore.phi2_b) v(xdut.xcore.s1_b)
++ v(xdut.xcore.vr) v(xdut.xcore.vg)
 
 * KLU solves the extracted kit cells' dense coupling about a fifth faster
 .options klu
@@ -36,15 +36,15 @@ tran 50p 2.6u 0 1n
 let vouta = v(outap) - v(outan)
 let cma = (v(outap) + v(outan)) / 2
 let isupply = -i(Vdd)
-let phi1_a = v(xdut.phi1_a)
-let phi1e_a = v(xdut.phi1e_a)
-let phi2_a = v(xdut.phi2_a)
-let phi1_b = v(xdut.phi1_b)
-let phi1e_b = v(xdut.phi1e_b)
-let phi2_b = v(xdut.phi2_b)
-let s1_b = v(xdut.s1_b)
-let vr = v(xdut.vr)
-let vg = v(xdut.vg)
+let phi1_a = v(xdut.xcore.phi1_a)
+let phi1e_a = v(xdut.xcore.phi1e_a)
+let phi2_a = v(xdut.xcore.phi2_a)
+let phi1_b = v(xdut.xcore.phi1_b)
+let phi1e_b = v(xdut.xcore.phi1e_b)
+let phi2_b = v(xdut.xcore.phi2_b)
+let s1_b = v(xdut.xcore.s1_b)
+let vr = v(xdut.xcore.vr)
+let vg = v(xdut.xcore.vg)
 let valid = v(valid)
 let clk = v(clk)
 set wr_singlescale

@@ -24,8 +24,8 @@ Xload outap outan outbp outbn 0 next_stage
 Cvalid valid 0 10f
 
 .save v(outap) v(outan) v(outbp) v(outbn) v(valid) v(clk) i(Vdd)
-+ v(xdut.phi1_a) v(xdut.phi1e_a) v(xdut.phi2_a) v(xdut.phi1_b) v(xdut.phi1e_b) v(xdut.phi2_b)
-+ v(xdut.vr) v(xdut.vg)
++ v(xdut.xcore.phi1_a) v(xdut.xcore.phi1e_a) v(xdut.xcore.phi2_a) v(xdut.xcore.phi1_b) v(xdut.xcore.phi1e_b) v(xdut.xcore.phi2_b)
++ v(xdut.xcore.vr) v(xdut.xcore.vg)
 
 * KLU solves the extracted kit cells' dense coupling about a fifth faster
 .options klu
@@ -37,14 +37,14 @@ let voutb = v(outbp) - v(outbn)
 let cma = (v(outap) + v(outan)) / 2
 let cmb = (v(outbp) + v(outbn)) / 2
 let isupply = -i(Vdd)
-let phi1_a = v(xdut.phi1_a)
-let phi1e_a = v(xdut.phi1e_a)
-let phi2_a = v(xdut.phi2_a)
-let phi1_b = v(xdut.phi1_b)
-let phi1e_b = v(xdut.phi1e_b)
-let phi2_b = v(xdut.phi2_b)
-let vr = v(xdut.vr)
-let vg = v(xdut.vg)
+let phi1_a = v(xdut.xcore.phi1_a)
+let phi1e_a = v(xdut.xcore.phi1e_a)
+let phi2_a = v(xdut.xcore.phi2_a)
+let phi1_b = v(xdut.xcore.phi1_b)
+let phi1e_b = v(xdut.xcore.phi1e_b)
+let phi2_b = v(xdut.xcore.phi2_b)
+let vr = v(xdut.xcore.vr)
+let vg = v(xdut.xcore.vg)
 let valid = v(valid)
 let clk = v(clk)
 set wr_singlescale

@@ -30,7 +30,7 @@ Xload outap outan outbp outbn 0 next_stage
 Cvalid valid 0 10f
 
 .save v(outap) v(outan) v(outbp) v(outbn) v(valid) v(inp) v(inn)
-+ v(xdut.phi1e_a) v(xdut.phi2_a) v(xdut.phi1e_b) v(xdut.phi2_b)
++ v(xdut.xcore.phi1e_a) v(xdut.xcore.phi2_a) v(xdut.xcore.phi1e_b) v(xdut.xcore.phi2_b)
 
 * KLU solves the extracted kit cells' dense coupling about a fifth faster
 .options klu
@@ -40,10 +40,10 @@ tran 50p 1200n 0 1n
 let vouta = v(outap) - v(outan)
 let voutb = v(outbp) - v(outbn)
 let vin = v(inp) - v(inn)
-let phi1e_a = v(xdut.phi1e_a)
-let phi2_a = v(xdut.phi2_a)
-let phi1e_b = v(xdut.phi1e_b)
-let phi2_b = v(xdut.phi2_b)
+let phi1e_a = v(xdut.xcore.phi1e_a)
+let phi2_a = v(xdut.xcore.phi2_a)
+let phi1e_b = v(xdut.xcore.phi1e_b)
+let phi2_b = v(xdut.xcore.phi2_b)
 let valid = v(valid)
 set wr_singlescale
 set wr_vecnames

@@ -22,7 +22,7 @@ Xload outap outan outbp outbn 0 next_stage
 Cvalid valid 0 10f
 
 .save v(outap) v(outan) v(outbp) v(outbn) v(valid) v(en) v(vdd) v(clk)
-+ v(xdut.phi1e_a) v(xdut.phi2_a) v(xdut.phi1e_b) v(xdut.phi2_b)
++ v(xdut.xcore.phi1e_a) v(xdut.xcore.phi2_a) v(xdut.xcore.phi1e_b) v(xdut.xcore.phi2_b)
 
 .options klu
 
@@ -30,10 +30,10 @@ Cvalid valid 0 10f
 tran 50p 1.3u 0 1n
 let vouta = v(outap) - v(outan)
 let voutb = v(outbp) - v(outbn)
-let phi1e_a = v(xdut.phi1e_a)
-let phi2_a = v(xdut.phi2_a)
-let phi1e_b = v(xdut.phi1e_b)
-let phi2_b = v(xdut.phi2_b)
+let phi1e_a = v(xdut.xcore.phi1e_a)
+let phi2_a = v(xdut.xcore.phi2_a)
+let phi1e_b = v(xdut.xcore.phi1e_b)
+let phi2_b = v(xdut.xcore.phi2_b)
 let valid = v(valid)
 let en = v(en)
 let vdd = v(vdd)

@@ -1,27 +1,17 @@
 * biaxial_sampler top level
-.include cells/phase_gen.spice
+.include cells/sampler_core.spice
 
 .subckt biaxial_sampler vdd vss inp inn clk en speed outap outan outbp outbn valid
 
-* clock gate and buffer
+* clock gate
 * The gate sits at the pin, so power-down stops every internal clock and
 * only the gate's own input keeps toggling.
 Xgate clk bias_en vss vss vdd vdd clk_gated sky130_fd_sc_hd__dlclkp_4
-Xclkbuf clk_gated vss vss vdd vdd clk_int sky130_fd_sc_hd__clkbuf_4
 Cw_clk_gated clk_gated vss 5f
-Cw_clk_int clk_int vss 40f
 
 * enable
 Xenbuf en vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
 Cw_bias_en bias_en vss 30f
-
-* bias and references
-Xbias vdd vss bias_en ib_a ib_b vr vg bias_ok bias_gen
-Cw_ib_a ib_a vss 20f
-Cw_ib_b ib_b vss 20f
-Cw_vr vr vss 40f
-Cw_vg vg vss 40f
-Cw_bias_ok bias_ok vss 10f
 
 * controller
 Xctl vdd vss clk_int bias_en bias_ok speed sel_a sel_b run_a run_b valid controller_cosim
@@ -30,21 +20,7 @@ Cw_sel_b sel_b vss 10f
 Cw_run_a run_a vss 30f
 Cw_run_b run_b vss 30f
 
-* phase generators
-Xphase_a vdd vss clk_int sel_a run_a phi1_a phi1e_a phi2_a s1_a phase_gen
-Xphase_b vdd vss clk_int sel_b run_b phi1_b phi1e_b phi2_b s1_b phase_gen
-Cw_phi1_a phi1_a vss 20f
-Cw_phi1e_a phi1e_a vss 10f
-Cw_phi2_a phi2_a vss 20f
-Cw_s1_a s1_a vss 10f
-Cw_phi1_b phi1_b vss 20f
-Cw_phi1e_b phi1e_b vss 10f
-Cw_phi2_b phi2_b vss 20f
-Cw_s1_b s1_b vss 10f
-
-* channels
-Xch_a vdd vss inp inn outap outan vr vg ib_a phi1_a phi1e_a phi2_a s1_a run_a sh_channel
-Xch_b vdd vss inp inn outbp outbn vr vg ib_b phi1_b phi1e_b phi2_b s1_b run_b sh_channel
-Cw_inp inp vss 30f
-Cw_inn inn vss 30f
+* channels with their bias and phases
+Xcore vdd vss inp inn clk_gated bias_en sel_a sel_b run_a run_b outap outan outbp outbn clk_int bias_ok
++ sampler_core
 .ends biaxial_sampler

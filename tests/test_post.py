@@ -280,3 +280,29 @@ def test_powerdown_cases_follow_the_deck():
         assert fall < start < end
         assert end == pytest.approx(later_rises[0] if later_rises else stop, abs=1e-12), label
         assert round(end / 20e-9) * 20e-9 == pytest.approx(end, abs=1e-12), label
+
+
+NESTED = """\
+* test cells, channels one level down
+.subckt biaxial_sampler vdd vss inp inn clk en speed outap outan outbp outbn valid
+Xcore vdd vss inp inn clk outap outan sampler_core
+.ends
+.subckt sampler_core vdd vss inp inn clk outap outan
+Xch_a vdd vss inp inn outap outan vr vg ib_a phi1_a phi1e_a phi2_a s1_a run_a sh_channel
+Xclkbuf clk vss vss vdd vdd clk_int sky130_fd_sc_hd__clkbuf_4
+.ends
+.subckt sh_channel vdd vss inp inn outp outn vr vg ib phi1 phi1e phi2 s1 run
+Xs1 vxp s1 vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+.ends
+"""
+
+
+def test_floating_nodes_walk_every_level_of_the_hierarchy(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NESTED)
+    voltages = {"xdut.xcore.xch_a.vxp": 0.2, "xdut.xcore.vr": 0.3, "xdut.xcore.xclkbuf.a_1_2#": 0.7,
+                "xdut.xcore.xch_a.xs1.internal": 0.6}
+    result = floating_nodes(voltages, VDD, 0.05, [path])
+    assert result == [("xdut.xcore.vr", 0.3), ("xdut.xcore.xch_a.vxp", 0.2)]
+    with pytest.raises(WaveformError):
+        own_net("xdut.xcore.xch_c.vxp", subcircuits([path]))

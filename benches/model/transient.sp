@@ -21,7 +21,7 @@ Xdut vdd 0 inp inn clk en outap outan outbp outbn channel_pair
 Xload outap outan outbp outbn 0 next_stage
 
 .save v(outap) v(outan) v(outbp) v(outbn) v(inp) v(inn) v(clk)
-+ v(xdut.phi1e_a) v(xdut.phi2_a) v(xdut.phi1e_b) v(xdut.phi2_b)
++ v(xdut.xcore.phi1e_a) v(xdut.xcore.phi2_a) v(xdut.xcore.phi1e_b) v(xdut.xcore.phi2_b)
 
 * KLU solves the extracted kit cells' dense coupling about a fifth faster
 .options klu
@@ -32,10 +32,10 @@ let vouta = v(outap) - v(outan)
 let voutb = v(outbp) - v(outbn)
 let vin = v(inp) - v(inn)
 let clk = v(clk)
-let phi1e_a = v(xdut.phi1e_a)
-let phi2_a = v(xdut.phi2_a)
-let phi1e_b = v(xdut.phi1e_b)
-let phi2_b = v(xdut.phi2_b)
+let phi1e_a = v(xdut.xcore.phi1e_a)
+let phi2_a = v(xdut.xcore.phi2_a)
+let phi1e_b = v(xdut.xcore.phi1e_b)
+let phi2_b = v(xdut.xcore.phi2_b)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

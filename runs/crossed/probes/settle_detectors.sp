@@ -29,10 +29,10 @@ Xdut vdd 0 inp inn clk en speed outap outan outbp outbn valid biaxial_sampler
 Xload outap outan outbp outbn 0 next_stage
 Cvalid valid 0 10f
 
-.save v(valid) v(xdut.bias_ok) v(xdut.vr) v(xdut.xbias.xcore.xn) v(xdut.xbias.xcore.h)
-+ v(xdut.xbias.xcore.hsn) v(xdut.xbias.xcore.sg) v(xdut.xbias.xcore.z) v(xdut.xbias.xcore.sdiv)
-+ v(xdut.xbias.xcore.sref) v(xdut.xbias.xcore.hs) v(xdut.xbias.xcore.vdda) v(xdut.xbias.xcore.vdds)
-+ v(xdut.xbias.xcore.sbe) v(xdut.xbias.xcore.sc1) v(xdut.xbias.xcore.sc2) v(xdut.xbias.xcore.vbn)
+.save v(valid) v(xdut.xcore.bias_ok) v(xdut.xcore.vr) v(xdut.xcore.xbias.xcore.xn) v(xdut.xcore.xbias.xcore.h)
++ v(xdut.xcore.xbias.xcore.hsn) v(xdut.xcore.xbias.xcore.sg) v(xdut.xcore.xbias.xcore.z) v(xdut.xcore.xbias.xcore.sdiv)
++ v(xdut.xcore.xbias.xcore.sref) v(xdut.xcore.xbias.xcore.hs) v(xdut.xcore.xbias.xcore.vdda) v(xdut.xcore.xbias.xcore.vdds)
++ v(xdut.xcore.xbias.xcore.sbe) v(xdut.xcore.xbias.xcore.sc1) v(xdut.xcore.xbias.xcore.sc2) v(xdut.xcore.xbias.xcore.vbn)
 
 * KLU solves the extracted kit cells' dense coupling about a fifth faster
 .options klu
@@ -40,21 +40,21 @@ Cvalid valid 0 10f
 .control
 tran 50p 600n 0 1n
 foreach t 600n
-  meas tran xn find v(xdut.xbias.xcore.xn) at=$t
-  meas tran h find v(xdut.xbias.xcore.h) at=$t
-  meas tran hsn find v(xdut.xbias.xcore.hsn) at=$t
-  meas tran sg find v(xdut.xbias.xcore.sg) at=$t
-  meas tran z find v(xdut.xbias.xcore.z) at=$t
-  meas tran ok find v(xdut.bias_ok) at=$t
-  meas tran vr find v(xdut.vr) at=$t
-  meas tran hs find v(xdut.xbias.xcore.hs) at=$t
-  meas tran divider find v(xdut.xbias.xcore.sdiv) at=$t
-  meas tran reference find v(xdut.xbias.xcore.sref) at=$t
-  meas tran switched find v(xdut.xbias.xcore.vdds) at=$t
-  meas tran emitter find v(xdut.xbias.xcore.sbe) at=$t
-  meas tran first find v(xdut.xbias.xcore.sc1) at=$t
-  meas tran second find v(xdut.xbias.xcore.sc2) at=$t
-  meas tran analog find v(xdut.xbias.xcore.vdda) at=$t
+  meas tran xn find v(xdut.xcore.xbias.xcore.xn) at=$t
+  meas tran h find v(xdut.xcore.xbias.xcore.h) at=$t
+  meas tran hsn find v(xdut.xcore.xbias.xcore.hsn) at=$t
+  meas tran sg find v(xdut.xcore.xbias.xcore.sg) at=$t
+  meas tran z find v(xdut.xcore.xbias.xcore.z) at=$t
+  meas tran ok find v(xdut.xcore.bias_ok) at=$t
+  meas tran vr find v(xdut.xcore.vr) at=$t
+  meas tran hs find v(xdut.xcore.xbias.xcore.hs) at=$t
+  meas tran divider find v(xdut.xcore.xbias.xcore.sdiv) at=$t
+  meas tran reference find v(xdut.xcore.xbias.xcore.sref) at=$t
+  meas tran switched find v(xdut.xcore.xbias.xcore.vdds) at=$t
+  meas tran emitter find v(xdut.xcore.xbias.xcore.sbe) at=$t
+  meas tran first find v(xdut.xcore.xbias.xcore.sc1) at=$t
+  meas tran second find v(xdut.xcore.xbias.xcore.sc2) at=$t
+  meas tran analog find v(xdut.xcore.xbias.xcore.vdda) at=$t
 end
 .endc
 .end

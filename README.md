@@ -93,7 +93,7 @@ When a row misses, `make sim` still finishes. It prints each figure, names every
 
 | Folder | Contents |
 |---|---|
-| cells/ | One block a file, hand-written SPICE: sh_ota, sh_cmfb, sh_channel, bias_gen, phase_gen, the controller's d_cosim wrapper and the top level biaxial_sampler |
+| cells/ | One block a file, hand-written SPICE: sh_ota, sh_cmfb, sh_channel, bias_gen, phase_gen, sampler_core (both channels with their clock buffer, bias and phase generators), the controller's d_cosim wrapper and the top level biaxial_sampler |
 | rtl/ | The controller in SystemVerilog, its self-checking testbench and make rules |
 | benches/ | Plain ngspice decks, one a bench, and their shared loads and harness |
 | sampler/ | Measurements on the decks' waveforms (held values, spectra, settling, floating nodes), run after each deck |

@@ -1,6 +1,8 @@
 # Cells
 
-One block a file, hand-written SPICE on the SKY130 kit. Every MOSFET carries its junction areas, and each cell has small capacitors for its estimated wiring. The leaf cells that sign-off lists are sh_ota, sh_cmfb, sh_channel and bias_gen, and the kit logic cells, which are simulated from their extracted layouts (junction areas and cell wiring). phase_gen, biaxial_sampler.spice (the top level) and controller.spice (the controller's d_cosim wrapper) are included by the decks, because a listed phase_gen would get the kit's plain SPICE for its cells.
+One block a file, hand-written SPICE on the SKY130 kit. Every MOSFET carries its junction areas, and each cell has small capacitors for its estimated wiring. The leaf cells that sign-off lists are sh_ota, sh_cmfb, sh_channel and bias_gen, and the kit logic cells, which are simulated from their extracted layouts (junction areas and cell wiring). phase_gen, sampler_core, biaxial_sampler.spice (the top level) and controller.spice (the controller's d_cosim wrapper) are included by the decks, because a listed phase_gen would get the kit's plain SPICE for its cells.
+
+sampler_core holds both channels with the clock buffer, bias_gen, the two phase_gen instances and their wiring. The top level adds the clock gate, the enable buffer and the controller around it. The channel-pair benches (offset, feedthrough and the model's transient) put a select flip-flop in place of the controller around the same sampler_core, so the sampling delays that the model takes come from the product's own clock wiring.
 
 ## sh_channel, sh_ota and sh_cmfb
 

@@ -1,6 +1,6 @@
 # Behavioural model
 
-The SNDR and SFDR rows are judged on this model, because a 4096-sample record with mismatch at every corner is far too long for the transistors. Each channel is described by a handful of parameters, all fitted to one transistor run of both channels (channel_pair, with the extracted sh_channel, the real phase_gen and bias_gen) at the corner and mismatch sample being judged. The model then builds a coherent record of 4096 interleaved samples at 40 MS/s and measures it with the same spectrum code as the sample40 bench (sampler/measure.py).
+The SNDR and SFDR rows are judged on this model, because a 4096-sample record with mismatch at every corner is far too long for the transistors. Each channel is described by a handful of parameters, all fitted to one transistor run of both channels (channel_pair, which wraps the product's sampler_core, with the extracted sh_channel, the real phase_gen and bias_gen) at the corner and mismatch sample being judged. The model then builds a coherent record of 4096 interleaved samples at 40 MS/s and measures it with the same spectrum code as the sample40 bench (sampler/measure.py).
 
 ## Channel equations
 
