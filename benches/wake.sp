@@ -32,7 +32,7 @@ Xdut vdd 0 inp inn clk en speed outap outan outbp outbn valid biaxial_sampler
 Xload outap outan outbp outbn 0 next_stage
 Cvalid valid 0 10f
 
-.save v(outap) v(outan) v(outbp) v(outbn) v(valid) v(en) v(vdd) v(clk)
+.save v(outap) v(outan) v(outbp) v(outbn) v(valid) v(en) v(vdd) v(clk) v(xdut.bias_ok)
 + v(xdut.phi1e_a) v(xdut.phi2_a) v(xdut.phi1e_b) v(xdut.phi2_b)
 
 .options klu
@@ -49,10 +49,11 @@ let valid = v(valid)
 let en = v(en)
 let vdd = v(vdd)
 let clk = v(clk)
+let bias_ok = v(xdut.bias_ok)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata wake.dat vouta voutb phi1e_a phi2_a phi1e_b phi2_b valid en vdd clk
+wrdata wake.dat vouta voutb phi1e_a phi2_a phi1e_b phi2_b valid en vdd clk bias_ok
 rusage time
 .endc
 .end
