@@ -43,6 +43,12 @@ def noisy(record, sigma, seed):
     return record + np.random.default_rng(seed).normal(0.0, sigma, record.size)
 
 
+def noisy_record(channels, sigma, seed, cycles=CYCLES, count=COUNT, rate=RATE):
+    """The record that figures measures for sndr_db and sfdr_db."""
+    signal = sine(AMPLITUDE, frequency(cycles, count, rate), 0.3)
+    return noisy(interleave(channels, signal, count, rate), sigma, seed)
+
+
 def figures(channels, sigma, seed, cycles=CYCLES, count=COUNT, rate=RATE):
     """SNDR and SFDR (dB) with noise, and SNDR without it."""
     signal = sine(AMPLITUDE, frequency(cycles, count, rate), 0.3)

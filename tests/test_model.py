@@ -7,6 +7,7 @@ from model import extract, noise, record, saved
 from model.bench import BenchError, echoed, open_channel
 from model.channel import Channel
 from model.schedule import CLOCK_PERIOD, Schedule, fall
+from sampler.measure import spectrum_figures
 from sampler.waveform import WaveformError
 
 
@@ -81,6 +82,15 @@ def test_noise_sets_the_sndr_and_is_repeatable():
     again = record.figures([channel(), channel()], sigma, 7)
     assert first["sndr_db"] == again["sndr_db"]
     assert first["sndr_db"] == pytest.approx(10 * math.log10(0.08 / sigma**2), abs=0.3)
+
+
+def test_noisy_record_is_the_one_that_figures_measures():
+    channels = [channel(offset=0.001, third=0.02), channel(offset=-0.001)]
+    figures = record.figures(channels, 3e-4, 5)
+    samples = record.noisy_record(channels, 3e-4, 5)
+    assert samples.size == record.COUNT
+    assert spectrum_figures(samples, record.CYCLES) == (figures["sndr_db"], figures["sfdr_db"])
+    assert spectrum_figures(record.noisy_record(channels, 3e-4, 6), record.CYCLES)[0] != figures["sndr_db"]
 
 
 def test_negative_or_missing_noise_fails():
