@@ -1,4 +1,4 @@
-"""Plot of the held outputs of a sample40 run."""
+"""Plots of the benches' waveforms and of the model's record, for the datasheet."""
 
 import sys
 
@@ -9,7 +9,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import measure  # noqa: E402
-from .waveform import WaveformError, crossings, load, vector  # noqa: E402
+from .post import step_channel  # noqa: E402
+from .waveform import WaveformError, at, crossings, load, vector  # noqa: E402
+
+SIZE = (6.4, 3.6)
+DPI = 100
+CHANNELS = (("a", "tab:blue"), ("b", "tab:orange"))
 
 
 def main(argv):
@@ -32,8 +37,8 @@ def plot(source, target):
     stop = min(time[-1], start + 400e-9)
     window = (time >= start) & (time <= stop)
 
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for name, colour in (("a", "tab:blue"), ("b", "tab:orange")):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for name, colour in CHANNELS:
         vout = vector(waves, f"vout{name}")
         axes.plot(1e9 * time[window], vout[window], color=colour, lw=0.8,
                   label=f"out{name}p - out{name}n")
@@ -47,10 +52,142 @@ def plot(source, target):
     axes.set_title("Held outputs, 40 MS/s, 9.375 MHz, tt (dots: end of hold)", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8, loc="upper right")
+    return save(figure, target)
+
+
+def save(figure, target):
     figure.tight_layout()
     figure.savefig(target)
+    plt.close(figure)
     print(f"wrote {target}")
     return 0
+
+
+def spectrum(record, cycles, rate):
+    """Power of each bin of a coherent record against the signal bin, in dBc, with the bins' frequencies."""
+    record = np.asarray(record, dtype=float)
+    if not 0 < cycles < record.size / 2:
+        raise WaveformError(f"signal bin {cycles} outside 1 to {record.size // 2 - 1}")
+    power = np.abs(np.fft.rfft(record)) ** 2
+    if power[cycles] <= 0:
+        raise WaveformError("no signal in the signal bin")
+    relative = 10 * np.log10(np.maximum(power / power[cycles], 1e-30))
+    return np.arange(power.size) * rate / record.size, relative
+
+
+def model_spectrum(record, cycles, rate, title, target):
+    frequencies, relative = spectrum(record, cycles, rate)
+    sndr, sfdr = measure.spectrum_figures(record, cycles)
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    axes.plot(1e-6 * frequencies[1:], relative[1:], color="tab:blue", lw=0.6)
+    axes.set_ylim(-140, 5)
+    axes.set_xlim(0, 1e-6 * frequencies[-1])
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("power (dBc)")
+    axes.set_title(title, fontsize=9)
+    axes.text(0.02, 0.95, f"SNDR {sndr:.1f} dB, SFDR {sfdr:.1f} dB, {record.size} samples",
+              transform=axes.transAxes, fontsize=8, va="top")
+    axes.grid(alpha=0.3)
+    return save(figure, target)
+
+
+def settle_step(source, vdd, title, target):
+    """The stepping channel's output and its first hold against the settled held value."""
+    waves = load(source)
+    time = waves["time"]
+    name, instants, holds = step_channel(waves, vdd / 2)
+    vout = vector(waves, f"vout{name}")
+    final = measure.held_at(time, vout, instants[-1], time[-1])
+    reset_level = at(time, vout, [instants[0] - measure.HOLD_MARGIN])[0]
+    rises = crossings(time, vector(waves, f"phi2_{name}"), vdd / 2, "rise")
+    start = rises[rises > instants[0]][0]
+    end = holds[holds > instants[0]][0]
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=DPI)
+    window = time > instants[0] - 60e-9
+    upper.plot(1e9 * time[window], vector(waves, "vin")[window], color="0.5", lw=0.8, label="inp - inn")
+    for channel, colour in CHANNELS:
+        upper.plot(1e9 * time[window], vector(waves, f"vout{channel}")[window], color=colour, lw=0.8,
+                   label=f"out{channel}p - out{channel}n")
+    upper.axvline(1e9 * instants[0], color="k", lw=0.5, ls="--")
+    upper.set_xlim(1e9 * (instants[0] - 60e-9), 1e9 * (instants[-1] + 100e-9))
+    upper.set_xlabel("time (ns)")
+    upper.set_ylabel("differential (V)")
+    upper.set_title(title, fontsize=9)
+    upper.legend(fontsize=7, loc="lower right")
+    upper.grid(alpha=0.3)
+
+    hold = (time >= start) & (time <= end)
+    error = 100 * (vout[hold] - reset_level - final) / abs(final)
+    lower.plot(1e9 * (time[hold] - start), error, color=dict(CHANNELS)[name], lw=0.8)
+    read = 1e9 * (end - measure.HOLD_MARGIN - start)
+    lower.plot([read], [100 * (measure.held_at(time, vout, instants[0], end) - final) / abs(final)], "o",
+               color="k", ms=3)
+    for limit in (-0.1, 0.1):
+        lower.axhline(limit, color="tab:red", lw=0.6, ls="--")
+    lower.set_ylim(-1, 1)
+    lower.set_xlabel(f"time in the first hold of channel {name.upper()} after the step (ns)")
+    lower.set_ylabel("held value error (%)")
+    lower.grid(alpha=0.3)
+    return save(figure, target)
+
+
+def wake(source, vdd, stop, title, target):
+    """en, bias_ok and valid with the held values of both channels, from time zero to stop."""
+    waves = load(source)
+    time = waves["time"]
+    level = vdd / 2
+    window = time <= stop
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=DPI, sharex=True,
+                                          gridspec_kw={"height_ratios": [1, 2]})
+    for offset, (name, colour) in enumerate((("en", "k"), ("bias_ok", "tab:green"), ("valid", "tab:red"))):
+        value = vector(waves, name)[window]
+        upper.plot(1e9 * time[window], value + 1.6 * vdd * (2 - offset), color=colour, lw=0.8)
+        upper.text(1e9 * stop, 1.6 * vdd * (2 - offset) + 0.3 * vdd, f" {name}", fontsize=8, va="center")
+    upper.set_yticks([])
+    upper.set_title(title, fontsize=9)
+    upper.grid(alpha=0.3)
+    for name, colour in CHANNELS:
+        vout = vector(waves, f"vout{name}")
+        lower.plot(1e9 * time[window], vout[window], color=colour, lw=0.6, label=f"out{name}p - out{name}n")
+        _, ends, values = measure.held_values(time, vout, vector(waves, f"phi1e_{name}"),
+                                              vector(waves, f"phi2_{name}"), level)
+        keep = ends <= stop
+        lower.plot(1e9 * (ends[keep] - measure.HOLD_MARGIN), values[keep], "o", color=colour, ms=3,
+                   label=f"held values of channel {name.upper()}")
+    lower.set_xlim(0, 1e9 * stop)
+    lower.set_xlabel("time (ns)")
+    lower.set_ylabel("differential (V)")
+    lower.legend(fontsize=7, loc="upper left")
+    lower.grid(alpha=0.3)
+    return save(figure, target)
+
+
+def offsets(differences, limit, title, target):
+    """Offset difference of each mismatch sample, with the mean and mean plus and minus three sigma."""
+    differences = np.asarray(differences, dtype=float)
+    if differences.size < 2 or not np.all(np.isfinite(differences)):
+        raise WaveformError(f"{differences.size} offset differences, or one not finite; at least 2 needed")
+    mean = differences.mean()
+    sigma = differences.std(ddof=1)
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    samples = np.arange(1, differences.size + 1)
+    axes.plot(samples, differences, "o", color="tab:blue", ms=4, label="A - B, each sample")
+    axes.axhline(mean, color="k", lw=0.8, label=f"mean {mean:.2f} mV")
+    for bound in (mean - 3 * sigma, mean + 3 * sigma):
+        axes.axhline(bound, color="k", lw=0.8, ls="--")
+    axes.axhspan(-limit, limit, color="tab:green", alpha=0.15, label=f"limit +-{limit:g} mV")
+    axes.text(0.02, 0.95, f"mean - 3 sigma {mean - 3 * sigma:.2f} mV, mean + 3 sigma {mean + 3 * sigma:.2f} mV",
+              transform=axes.transAxes, fontsize=8, va="top")
+    top = max(mean + 3 * sigma, differences.max(), limit)
+    bottom = min(mean - 3 * sigma, differences.min(), -limit)
+    axes.set_ylim(bottom - 0.1 * (top - bottom), top + 0.2 * (top - bottom))
+    axes.set_xlabel("mismatch sample")
+    axes.set_ylabel("offset difference (mV)")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7, loc="lower right")
+    axes.grid(alpha=0.3)
+    return save(figure, target)
 
 
 if __name__ == "__main__":

@@ -143,15 +143,8 @@ def sample20(waves, vdd):
     })
 
 
-def settle(waves, vdd):
-    """Full-scale step, then the clock stops in a later hold of the same channel.
-
-    The channel that samples first after the step is followed for five of its
-    samples. The clock stops during the fifth one's hold, so its value at the
-    end of the record is the settled held value, free of reset memory and of
-    incomplete hold settling. The first sample is compared with it.
-    """
-    level = vdd / 2
+def step_channel(waves, level):
+    """The channel that samples first after the input step, its five sampling instants and its hold ends."""
     time = waves["time"]
     step = crossings(time, vector(waves, "vin"), 0.0, "rise")
     if not step.size:
@@ -167,11 +160,24 @@ def settle(waves, vdd):
     instants = firsts[name]
     if instants.size != 5:
         raise WaveformError(f"channel {name} took {instants.size} samples after the step, 5 expected")
-    vout = vector(waves, f"vout{name}")
     holds = crossings(time, vector(waves, f"phi2_{name}"), level, "fall")
-    first_end = holds[holds > instants[0]][0]
     if holds[-1] > instants[-1]:
         raise WaveformError("the last hold ended; the clock did not stop")
+    return name, instants, holds
+
+
+def settle(waves, vdd):
+    """Full-scale step, then the clock stops in a later hold of the same channel.
+
+    The channel that samples first after the step is followed for five of its
+    samples. The clock stops during the fifth one's hold, so its value at the
+    end of the record is the settled held value, free of reset memory and of
+    incomplete hold settling. The first sample is compared with it.
+    """
+    time = waves["time"]
+    name, instants, holds = step_channel(waves, vdd / 2)
+    vout = vector(waves, f"vout{name}")
+    first_end = holds[holds > instants[0]][0]
     hold_time = first_end - instants[0]
     first = measure.held_at(time, vout, instants[0], first_end)
     normal = measure.held_at(time, vout, instants[-1], instants[-1] + hold_time)
