@@ -36,9 +36,21 @@ signoff: setup build/rtl/controller.vvp layout kit
 
 test: pytest signoff
 
-# Datasheet tables from the last sign-off run
-datasheet: setup
-	$(PYTHON) -m sampler.datasheet signoff/sampler.toml build/signoff/sampler doc/datasheet.md
+# Datasheet from the last sign-off run: the front matter, the rows, the plots
+# and the flip-flop leakage, which needs the routed controller of `make flow`.
+# A schematic sweep of a bench, `signoff sim signoff/sampler.toml BENCH
+# --schematic --out build/sweeps/schematic/BENCH`, fills its schematic column.
+SIGNOFF_FOLDER ?= build/signoff/sampler
+DATASHEET_RUN ?= the sign-off run on commit $(shell git rev-parse --short HEAD)
+CONTROLLER_NETLIST := build/flow/results/sky130hd/controller/base/6_final.v
+KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+KLAYOUT ?= klayout
+
+datasheet: setup build/layout/sh_channel.gds
+	$(KLAYOUT) -zz -r layout/snapshot.py -rd gds=build/layout/sh_channel.gds -rd png=doc/sh_channel_layout.png
+	$(PYTHON) -m sampler.datasheet signoff/sampler.toml $(SIGNOFF_FOLDER) doc/datasheet.md --plots \
+		--front doc/datasheet/front.md --schematic build/sweeps/schematic --run "$(DATASHEET_RUN)" \
+		--netlist $(CONTROLLER_NETLIST) --liberty $(KIT_LIBERTY)
 
 clean:
 	rm -rf build

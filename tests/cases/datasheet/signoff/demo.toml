@@ -30,5 +30,10 @@ command = "make -s logic-bench"
 no_corners = "a digital simulation"
 
 [[bench]]
+name = "model"
+command = "python3 -m model.bench"
+cell = ["amp", "bias"]
+
+[[bench]]
 name = "spare"
 deck = "benches/spare.sp"

@@ -25,7 +25,7 @@ In 40 MS/s mode channel A takes the first track after run, and the channels then
 
 ## Co-simulation wrapper
 
-`controller_cosim` (ports vdd vss clk en bias_ok speed sel_a sel_b run_a run_b valid) has adc_bridge inputs with their threshold at vdd/2, the d_cosim instance, dac_bridge outputs at the corner's vdd and a kit buf_2 on each output. The bridges are referred to ground, so vss must be the ground node. Bridge delays are 10 ps in and 100 ps rise and fall out, and the d_cosim output delay is 300 ps, which stands for the flip-flops' clock-to-output time and keeps sel behind the clock edge at the phase generators. The digital model draws no supply current, so the simulated supply current and power, power-down included, leave out the flip-flops' leakage. No figure adds an estimate of it.
+`controller_cosim` (ports vdd vss clk en bias_ok speed sel_a sel_b run_a run_b valid) has adc_bridge inputs with their threshold at vdd/2, the d_cosim instance, dac_bridge outputs at the corner's vdd and a kit buf_2 on each output. The bridges are referred to ground, so vss must be the ground node. Bridge delays are 10 ps in and 100 ps rise and fall out, and the d_cosim output delay is 300 ps, which stands for the flip-flops' clock-to-output time and keeps sel behind the clock edge at the phase generators. The digital model draws no supply current, so the simulated supply current and power, power-down included, leave out the flip-flops' leakage. The datasheet adds an estimate from the kit's fast Liberty (`make datasheet`, section "Flip-flop leakage in power-down"), which needs the routed netlist of `make flow`.
 
 ## Logic testbench
 
