@@ -7,6 +7,7 @@ import statistics
 import sys
 import tomllib
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 from . import leakage
@@ -401,18 +402,17 @@ def plot_plan(config, build, rows, runs, run):
     plans.append(Plot(
         f"model_spectrum_{corner}.png",
         f"Output spectrum of the model at {corner}, mismatch sample {SAMPLE.fullmatch(sample)[2]}, the sndr row's "
-        f"worst corner and sample (SNDR {logged:g} dB), with noise, rebuilt from the fitted channels of "
+        f"worst corner and sample (SNDR {logged:.4g} dB), with noise, rebuilt from the fitted channels of "
         f"spec/model/{sample} in {run}.",
-        lambda target, folder=spec / "model" / sample: draw_model(
-            folder, logged, f"Model record, 40 MS/s, 8.975 MHz, {corner} sample {SAMPLE.fullmatch(sample)[2]}",
-            target)))
+        partial(draw_model, spec / "model" / sample, logged,
+                title=f"Model record, 40 MS/s, {corner} sample {SAMPLE.fullmatch(sample)[2]}")))
 
     corner = where_corner(rows["function_typical"])
     plans.append(Plot(
         f"sample40_{corner}.png",
         f"Held outputs of both channels in the first 400 ns after valid, 40 MS/s, 9.375 MHz full-scale input, "
         f"from spec/sample40/{corner} in {run}.",
-        lambda target, folder=spec / "sample40" / corner: plot.plot(folder / "sample40.dat", target)))
+        partial(plot.plot, spec / "sample40" / corner / "sample40.dat")))
 
     corner = where_corner(rows["settling"])
     error = one_figure(runs["settle"], corner, "error_pct")
@@ -420,10 +420,10 @@ def plot_plan(config, build, rows, runs, run):
         f"settle_{corner}.png",
         f"Full-scale step at {corner}, the settling row's worst corner. Above, the input and both outputs. Below, "
         f"the first hold after the step against the settled held value of the same channel, with the "
-        f"0.1% limits; the dot is the value that the next stage reads ({error:g}%). From spec/settle/{corner} "
+        f"0.1% limits; the dot is the value that the next stage reads ({error:.3g}%). From spec/settle/{corner} "
         f"in {run}.",
-        lambda target, folder=spec / "settle" / corner, corner=corner: plot.settle_step(
-            folder / "settle.dat", supply[corner], f"Full-scale step, 40 MS/s, {corner}", target)))
+        partial(plot.settle_step, spec / "settle" / corner / "settle.dat", supply[corner],
+                title=f"Full-scale step, 40 MS/s, {corner}")))
 
     corner = where_corner(rows["wake_up"])
     wake_time = one_figure(runs["wake"], corner, "en_time_ns")
@@ -431,10 +431,10 @@ def plot_plan(config, build, rows, runs, run):
     plans.append(Plot(
         f"wake_{corner}.png",
         f"Wake-up at {corner}: en rises at 20 ns, bias_ok follows once the bias is up, the first sample within "
-        f"0.1% comes {wake_time:g} ns after en and valid {valid_time:g} ns after it. The dots are the held values. "
+        f"0.1% comes {wake_time:.0f} ns after en and valid {valid_time:.0f} ns after it. The dots are the held values. "
         f"From spec/wake/{corner} in {run}.",
-        lambda target, folder=spec / "wake" / corner, corner=corner: plot.wake(
-            folder / "wake.dat", supply[corner], 1.0e-6, f"Wake-up from en, 40 MS/s, {corner}", target)))
+        partial(plot.wake, spec / "wake" / corner / "wake.dat", supply[corner], 1.0e-6,
+                title=f"Wake-up from en, 40 MS/s, {corner}")))
 
     corner = where_corner(rows["offset_mismatch"])
     differences = sample_values(runs["offset"], corner, "difference_mv")
@@ -444,8 +444,8 @@ def plot_plan(config, build, rows, runs, run):
         f"Offset difference of the held values of channels A and B over {len(differences)} mismatch samples at "
         f"{corner}, with their mean and mean plus and minus three sigma, from spec/offset/{corner}_sample_N "
         f"in {run}.",
-        lambda target: plot.offsets(differences, limit, f"Channel offset difference, {corner}, "
-                                    f"{len(differences)} samples", target)))
+        partial(plot.offsets, differences, limit,
+                title=f"Channel offset difference, {corner}, {len(differences)} samples")))
 
     # make draws this one with KLayout from the GDS
     plans.append(Plot(
@@ -493,7 +493,8 @@ def leakage_section(netlist, liberty, rows, config, row="powerdown_current"):
         "",
         "The controller runs as an Icarus model inside the transient (d_cosim), so its flip-flops draw nothing in "
         "the simulation and the power-down current leaves their leakage out. This estimate takes it from the "
-        f"kit's Liberty. The routed controller ({netlist}) holds {estimate.flip_flops} flip-flops:",
+        f"kit's Liberty. The routed controller ({netlist}, written by `make flow`, which the flow bench runs) holds "
+        f"{estimate.flip_flops} flip-flops:",
         "",
         "| Cell | Count | Leakage, worst state (nW) | Leakage, state average (nW) |",
         "|---|---|---|---|",
@@ -506,9 +507,11 @@ def leakage_section(netlist, liberty, rows, config, row="powerdown_current"):
         f"the kit's fast view nearest to the {corner} corner ({conditions['temp']} C, {conditions['vdd']} V). "
         "Leakage grows with temperature and supply, so the estimate lies above the figure at that corner. At "
         f"{library.voltage:g} V the flip-flops draw {estimate.worst_ua:.3g} uA in their worst leakage state "
-        f"({estimate.average_ua:.3g} uA on the state average). The {bench} bench measured {current:g} uA for the "
-        f"rest of the circuit at {corner}, so the sum is {current + estimate.worst_ua:.3g} uA, against the row's "
-        f"limit of {measured['limit']} {measured['unit']}.",
+        f"({estimate.average_ua:.3g} uA on the state average), and the whole routed block, with its gates and buffers, "
+        f"{estimate.block_ua:.3g} uA in the same way. The {bench} bench measured {current:g} uA for the "
+        f"rest of the circuit at {corner}, so the flip-flops bring it to {current + estimate.worst_ua:.3g} uA and the "
+        f"whole block to {current + estimate.block_ua:.3g} uA, against the row's limit of {measured['limit']} "
+        f"{measured['unit']}.",
     ]
     return lines
 
@@ -550,7 +553,8 @@ def render(config_path, build_folder, root=".", schematic=None, run=None, front=
         "",
     ]
     if swept:
-        lines += [f"The schematic column comes from a sweep of every bench with `--schematic` in {schematic}.", ""]
+        lines += [f"The schematic column comes from the sweep in {schematic}, one `signoff sim CONFIG BENCH --schematic` "
+                  "a bench, and reads \"not run\" for a bench that the sweep left out.", ""]
     else:
         lines += ["The schematic sweep (`signoff sim CONFIG BENCH --schematic`) was not run for this datasheet, "
                   "so the schematic column reads \"not run\" wherever the sign-off run itself is not a schematic one.",
@@ -629,10 +633,11 @@ def main(argv):
         text = render(options.config, options.build, schematic=options.schematic, run=run, front=options.front,
                       plots=plots, leakage_lines=lines)
         for entry in plots:
-            if entry.draw is not None:
-                entry.draw(output.parent / entry.name)
-            elif not (output.parent / entry.name).is_file():
+            if entry.draw is None and not (output.parent / entry.name).is_file():
                 raise DatasheetError(f"{output.parent / entry.name} is missing")
+        for entry in plots:
+            if entry.draw is not None:
+                entry.draw(target=output.parent / entry.name)
     except (DatasheetError, LogError, WaveformError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -189,10 +189,11 @@ class Estimate:
     types: dict
     worst_ua: float
     average_ua: float
+    block_ua: float
 
 
 def flip_flop_leakage(counts, library, physical=()):
-    """Leakage current (uA) of the flip-flops among counts, at the library's supply.
+    """Leakage current (uA) of the flip-flops among counts, and of every cell, at the library's supply.
 
     Cells named in physical (taps and fillers without a Liberty view) are
     passed over; any other cell that the library lacks is an error, because
@@ -209,7 +210,9 @@ def flip_flop_leakage(counts, library, physical=()):
         raise LibertyError(f"{library.name}: supply {library.voltage} V")
     worst = sum(count * library.cells[cell].worst_nw for cell, count in types.items())
     average = sum(count * library.cells[cell].average_nw for cell, count in types.items())
-    return Estimate(sum(types.values()), types, 1e-3 * worst / library.voltage, 1e-3 * average / library.voltage)
+    block = sum(count * library.cells[cell].worst_nw for cell, count in counts.items() if cell in library.cells)
+    return Estimate(sum(types.values()), types, 1e-3 * worst / library.voltage, 1e-3 * average / library.voltage,
+                    1e-3 * block / library.voltage)
 
 
 def main(argv):
@@ -227,6 +230,7 @@ def main(argv):
     print(f"flip_flops = {estimate.flip_flops}")
     print(f"flip_flop_leakage_ua = {estimate.worst_ua:.4g}")
     print(f"flip_flop_average_leakage_ua = {estimate.average_ua:.4g}")
+    print(f"block_leakage_ua = {estimate.block_ua:.4g}")
     return 0
 
 

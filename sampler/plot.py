@@ -81,11 +81,13 @@ def model_spectrum(record, cycles, rate, title, target):
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     axes.plot(1e-6 * frequencies[1:], relative[1:], color="tab:blue", lw=0.6)
     axes.set_ylim(-140, 5)
-    axes.set_xlim(0, 1e-6 * frequencies[-1])
+    # The fs/2 bin, where the channels' offset difference lands, sits on the edge
+    axes.set_xlim(0, 1.02e-6 * frequencies[-1])
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("power (dBc)")
     axes.set_title(title, fontsize=9)
-    axes.text(0.02, 0.95, f"SNDR {sndr:.1f} dB, SFDR {sfdr:.1f} dB, {record.size} samples",
+    axes.text(0.02, 0.95, f"{1e-6 * frequencies[cycles]:.3f} MHz, SNDR {sndr:.1f} dB, SFDR {sfdr:.1f} dB, "
+              f"{record.size} samples",
               transform=axes.transAxes, fontsize=8, va="top")
     axes.grid(alpha=0.3)
     return save(figure, target)

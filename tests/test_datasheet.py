@@ -86,7 +86,7 @@ def test_the_schematic_sweep_fills_its_column(project):
     assert table_row(text, "sndr").startswith("| sndr | at least 48 dB | 66.2 at ss_cold | 70.947 at tt | n/a |")
     assert table_row(text, r"Gain of amp \| at 1 kHz").startswith(r"| Gain of amp \| at 1 kHz | at least 40 dB | 42.1 at tt |")
     assert table_row(text, "model_sndr").startswith("| model_sndr | at least 48 dB | not run |")
-    assert "with `--schematic` in build/sweeps." in text
+    assert "comes from the sweep in build/sweeps," in text
     assert "not run\" wherever" not in text
 
 
@@ -340,7 +340,8 @@ def test_leakage_section_adds_the_flip_flops_to_the_measured_current(monkeypatch
     assert "cells.lib (85 C, 1.5 V)" in text
     assert "draw 0.044 uA in their worst leakage state (0.0333 uA" in text
     assert "The powerdown bench measured 3.9881 uA" in text
-    assert "the sum is 4.03 uA" in text
+    assert "the flip-flops bring it to 4.03 uA and the whole block to 4.07 uA" in text
+    assert "whole routed block, with its gates and buffers, 0.0773 uA" in text
 
 
 def test_leakage_section_fails_on_a_missing_cell(monkeypatch, tmp_path):
@@ -390,8 +391,14 @@ def test_plots_come_from_each_row_worst_run(values, sample):
     assert f"ff_hot, mismatch sample {sample}," in spectrum
     assert f"spec/model/ff_hot_sample_{sample} in the run of abc1234" in spectrum
     assert "SNDR 34.8 dB" in spectrum
+    assert plots["model_spectrum_ff_hot.png"].draw.keywords["title"].endswith(f"ff_hot sample {sample}")
+    assert plots["model_spectrum_ff_hot.png"].draw.args == (Path("build/x/spec/model") / f"ff_hot_sample_{sample}", 34.8)
+    assert plots["sample40_tt.png"].draw.args == (Path("build/x/spec/sample40/tt/sample40.dat"),)
+    assert plots["settle_ss_cold.png"].draw.args == (Path("build/x/spec/settle/ss_cold/settle.dat"), 1.25)
+    assert plots["wake_ss_cold.png"].draw.args[:2] == (Path("build/x/spec/wake/ss_cold/wake.dat"), 1.25)
+    assert plots["offset_tt.png"].draw.args == ([-1.98, 3.5, 0.4], 1.5)
     assert "spec/settle/ss_cold in the run of abc1234" in plots["settle_ss_cold.png"].caption
-    assert "525.9 ns after en and valid 800.2 ns" in plots["wake_ss_cold.png"].caption
+    assert "526 ns after en and valid 800 ns" in plots["wake_ss_cold.png"].caption
     assert "over 3 mismatch samples at tt" in plots["offset_tt.png"].caption
 
 

@@ -44,6 +44,8 @@ def test_flip_flop_leakage_of_the_snippet(files):
     assert result.types == {"demo__dfrtp_1": 3, "demo__dfxtp_1": 1}
     assert result.worst_ua == pytest.approx(0.044, rel=1e-9)
     assert result.average_ua == pytest.approx(0.05 / 1.5, rel=1e-9)
+    # every cell in its worst state, the latch and the inverters too: 66 + 40 + 2 x 5 nW
+    assert result.block_ua == pytest.approx(0.116 / 1.5, rel=1e-9)
 
 
 def test_leakage_unit_scales_the_figures(files):
