@@ -532,6 +532,7 @@ def render(config_path, build_folder, root=".", schematic=None, run=None, front=
     extracted = [name for name, kind in cell_netlists(config).items() if kind == "extracted"]
     swept = schematic is not None and Path(schematic).is_dir()
     main_rows, logic_rows = spec_rows(config, rows, schematic if swept else None, root)
+    modelled = [row["name"] for row in config.get("spec", []) if row_kind(row, config, root) == "model"]
 
     lines = []
     if front is not None:
@@ -547,14 +548,15 @@ def render(config_path, build_folder, root=".", schematic=None, run=None, front=
         "(python3 -m sampler.datasheet) from the logs that it left. Each row gives the worst figure over its "
         "corners and where it lies. The extracted column holds the figures of benches that simulate the drawn "
         "channel from its extraction, with the other analog blocks as schematics. Where a bench has no drawn "
-        "cell its figure is a schematic one, and the sndr, sfdr and model_agreement rows are judged on the "
+        f"cell its figure is a schematic one, and the rows {', '.join(modelled) or 'none'} are judged on the "
         "Python model, fitted to transistor runs of the extracted channels. n/a marks a column that does not "
         "apply to a row.",
         "",
     ]
     if swept:
         lines += [f"The schematic column comes from the sweep in {schematic}, one `signoff sim CONFIG BENCH --schematic` "
-                  "a bench, and reads \"not run\" for a bench that the sweep left out.", ""]
+                  "a bench, and reads \"not run\" for a bench that the sweep left out. For the model's rows it holds "
+                  "the model fitted to the schematic channels.", ""]
     else:
         lines += ["The schematic sweep (`signoff sim CONFIG BENCH --schematic`) was not run for this datasheet, "
                   "so the schematic column reads \"not run\" wherever the sign-off run itself is not a schematic one.",

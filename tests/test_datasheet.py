@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -71,6 +72,7 @@ def test_rows_stand_in_the_column_of_their_netlist(project):
     assert table_row(text, "model_sndr") == "| model_sndr | at least 48 dB | not run | n/a | not measured | not measured |"
     assert "Extracted cells in this run: bias." in text
     assert "the schematic column reads \"not run\"" in text
+    assert "the rows model_sndr are judged on the Python model" in text
 
 
 def sweep(project, bench, rows):
@@ -407,3 +409,19 @@ def test_plots_need_every_bench():
     del runs["wake"]
     with pytest.raises(datasheet.DatasheetError):
         datasheet.plot_plan(config, "build/x", rows, runs, "a run")
+
+
+def test_the_front_matter_names_figures_of_configured_benches():
+    root = Path(__file__).parent.parent
+    config = datasheet.load_config("signoff/sampler.toml", root)
+    corners = {corner["name"] for corner in config["corner"]}
+    benches = {bench["name"] for bench in config["bench"]}
+    keys = datasheet.PLACEHOLDER.findall((root / "doc" / "datasheet" / "front.md").read_text())
+    assert "run" in keys
+    for key in keys:
+        if key == "run":
+            continue
+        bench, run, figure, style = re.fullmatch(r"(\w+)/(\w+):(\w+)(?:\|(.+))?", key).groups()
+        assert bench in benches and run in corners, key
+        if style:
+            format(1.0, style)

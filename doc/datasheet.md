@@ -36,7 +36,7 @@ The ports are those of the top-level subcircuit biaxial_sampler.
 | Load on each output (next stage, MIM) | | 0.5 | | pF |
 | Clock edges (as simulated, through 50 Ohm) | | 0.1 | | ns |
 
-The sign-off corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, high resistors and capacitors), ss_hot (1.25 V, 70 C, high) and ff_hot (1.45 V, 70 C, low). The outputs are meant to hold at a mid-supply common mode, but at tt and the slow corners they sit lower. At tt the hold common mode is 550 mV, 125 mV below vdd/2 (the sample40 bench in the sign-off run of commit b15b84b (a preview, in which wake at ss_cold and model at ff_hot sample 8 were rerun on this branch)), and the next stage must accept that.
+The sign-off corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, high resistors and capacitors), ss_hot (1.25 V, 70 C, high) and ff_hot (1.45 V, 70 C, low). The outputs are meant to hold at a mid-supply common mode, but at tt and the slow corners they sit lower, and the next stage must accept that. At tt the hold common mode was 550 mV, 125 mV below vdd/2, in the sample40 bench of the sign-off run of commit b15b84b (a preview, in which wake at ss_cold and model at ff_hot sample 8 were rerun on this branch).
 
 ## Modes
 
@@ -53,7 +53,7 @@ A channel samples on the falling edge of clk that ends its track. In 40 MS/s mod
 The sequence after en rises, with the times of the wake bench at ss_cold in the sign-off run of commit b15b84b (a preview, in which wake at ss_cold and model at ff_hot sample 8 were rerun on this branch):
 
 1. en reaches the bias generator through a kit buffer, and the clock gate at the pin starts passing clk.
-2. The bias generator starts, and bias_ok rises once the core current, the headroom of the input pair and the switches, and the supply all read good. On a supply ramp with en high, bias_ok also waits for the supply, whose threshold lay between 1175 mV (1 ms ramp, ss_cold) and 1242 mV (10 us ramp, ff_hot) in the startup benches.
+2. The bias generator starts, and bias_ok rises once the core current, the headroom of the input pair and the switches, and the supply all read good. On a supply ramp with en high, bias_ok also waits for the supply, whose threshold lay between 1175 mV (1 ms ramp, ss_cold) and 1242 mV (10 us ramp, ff_hot) in the startup benches of the sign-off run of commit b15b84b (a preview, in which wake at ss_cold and model at ff_hot sample 8 were rerun on this branch).
 3. The controller is held in reset while en and bias_ok are not both high. After the reset is released through two flip-flops, the channels start running 100 ns later, and valid rises 400 ns after that (4 and 16 clock cycles at 40 MS/s, 2 and 8 at 20 MS/s). valid rises on a falling clock edge that hands the next track to channel A.
 4. At ss_cold the first sample within 0.1% of its settled value came 526 ns after en, and valid rose 800 ns after en, 274 ns after that sample.
 
@@ -61,11 +61,11 @@ valid falls as soon as en falls. After a slow supply ramp with en high the first
 
 ## Input load
 
-The input is not a high-impedance port. Each side sees R plus S1 (2 kOhm and about 50 Ohm) to ground through every channel that holds or is idle. While the sampler runs, one channel holds or is idle while the other tracks, so at the sampling instant each side sees about 2 kOhm to ground, with the tracking channel's C1 (0.5 pF) behind R. In power-down both channels are idle and each side sees about 1 kOhm to ground. The source resistance and this load form a divider, so the held value falls short of the source voltage. With 100 Ohm per side the held value of a 0.4 V full-scale step is 378 mV (the settle bench at ss_cold in the sign-off run of commit b15b84b (a preview, in which wake at ss_cold and model at ff_hot sample 8 were rerun on this branch)), about 5% low. The source must also be able to drive about 0.2 mA into each side at full scale.
+The input is not a high-impedance port. Each side sees R plus S1 (2 kOhm and about 50 Ohm) to ground through every channel that holds or is idle. While the sampler runs, one channel holds or is idle while the other tracks, so at the sampling instant each side sees about 2 kOhm to ground, with the tracking channel's C1 (0.5 pF) behind R. In power-down both channels are idle and each side sees about 1 kOhm to ground. The source resistance and this load form a divider, so the held value falls short of the source voltage. With 100 Ohm per side the held value of a 0.4 V full-scale step reads 378 mV, about 5% low, in the settle bench at ss_cold of the sign-off run of commit b15b84b (a preview, in which wake at ss_cold and model at ff_hot sample 8 were rerun on this branch). The source must also drive this load, about 0.2 mA into each side at full scale while the sampler runs. In power-down a source that keeps its 0.25 V common mode drives about 0.25 mA into each side through the two channels' resistors, and that current is not part of the sampler's own supply current. Both figures follow from R and are not simulated.
 
 ## Rows of the specification
 
-The figures below come from the sign-off run of commit b15b84b (a preview, in which wake at ss_cold and model at ff_hot sample 8 were rerun on this branch), `signoff run signoff/sampler.toml`, and are generated by `make datasheet` (python3 -m sampler.datasheet) from the logs that it left. Each row gives the worst figure over its corners and where it lies. The extracted column holds the figures of benches that simulate the drawn channel from its extraction, with the other analog blocks as schematics. Where a bench has no drawn cell its figure is a schematic one, and the sndr, sfdr and model_agreement rows are judged on the Python model, fitted to transistor runs of the extracted channels. n/a marks a column that does not apply to a row.
+The figures below come from the sign-off run of commit b15b84b (a preview, in which wake at ss_cold and model at ff_hot sample 8 were rerun on this branch), `signoff run signoff/sampler.toml`, and are generated by `make datasheet` (python3 -m sampler.datasheet) from the logs that it left. Each row gives the worst figure over its corners and where it lies. The extracted column holds the figures of benches that simulate the drawn channel from its extraction, with the other analog blocks as schematics. Where a bench has no drawn cell its figure is a schematic one, and the rows sndr, sfdr, model_agreement are judged on the Python model, fitted to transistor runs of the extracted channels. n/a marks a column that does not apply to a row.
 
 The schematic sweep (`signoff sim CONFIG BENCH --schematic`) was not run for this datasheet, so the schematic column reads "not run" wherever the sign-off run itself is not a schematic one.
 
