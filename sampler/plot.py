@@ -68,7 +68,11 @@ def spectrum(record, cycles, rate):
     record = np.asarray(record, dtype=float)
     if not 0 < cycles < record.size / 2:
         raise WaveformError(f"signal bin {cycles} outside 1 to {record.size // 2 - 1}")
+    # One-sided power as sampler.measure counts it, so the fs/2 bin reads as the SFDR does
     power = np.abs(np.fft.rfft(record)) ** 2
+    power[1:] *= 2
+    if record.size % 2 == 0:
+        power[-1] /= 2
     if power[cycles] <= 0:
         raise WaveformError("no signal in the signal bin")
     relative = 10 * np.log10(np.maximum(power / power[cycles], 1e-30))

@@ -3,7 +3,7 @@ import pytest
 
 from model import record, saved
 from model.channel import Channel
-from sampler import datasheet, plot
+from sampler import datasheet, measure, plot
 from sampler.waveform import WaveformError
 
 
@@ -16,6 +16,18 @@ def test_spectrum_puts_each_tone_in_its_bin_against_the_signal():
     assert relative[5] == pytest.approx(0.0)
     assert relative[17] == pytest.approx(-40.0, abs=1e-6)
     assert relative[16] < -200
+
+
+def test_spectrum_counts_dc_and_fs_over_2_as_the_sfdr_does():
+    count = 256
+    n = np.arange(count)
+    samples = np.sin(2 * np.pi * 5 * n / count) + 0.01 * np.cos(np.pi * n) + 0.02
+    _, relative = plot.spectrum(samples, 5, 40e6)
+    # a sine of amplitude 1 carries 0.5, a 0.01 tone at fs/2 and a 0.02 offset 1e-4 and 4e-4
+    assert relative[-1] == pytest.approx(10 * np.log10(1e-4 / 0.5))
+    assert relative[0] == pytest.approx(10 * np.log10(4e-4 / 0.5))
+    _, sfdr = measure.spectrum_figures(samples, 5)
+    assert -relative[-1] == pytest.approx(sfdr)
 
 
 @pytest.mark.parametrize("cycles", [0, 128, 300])
