@@ -438,7 +438,9 @@ def plot_plan(config, build, rows, runs, run):
 
     corner = where_corner(rows["offset_mismatch"])
     differences = sample_values(runs["offset"], corner, "difference_mv")
-    limit = limits["offset_mismatch"].get("max", 1.5)
+    if "max" not in limits["offset_mismatch"]:
+        raise DatasheetError("row offset_mismatch has no upper limit to draw")
+    limit = limits["offset_mismatch"]["max"]
     plans.append(Plot(
         f"offset_{corner}.png",
         f"Offset difference of the held values of channels A and B over {len(differences)} mismatch samples at "
