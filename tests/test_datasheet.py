@@ -425,3 +425,14 @@ def test_the_front_matter_names_figures_of_configured_benches():
         assert bench in benches and run in corners, key
         if style:
             format(1.0, style)
+
+
+def test_main_with_plots_needs_the_plotted_benches(project, capsys):
+    assert datasheet.main(["datasheet", CONFIG, "build", "out.md", "--plots"]) == 1
+    assert "did not run" in capsys.readouterr().err
+    assert not (project / "out.md").exists()
+
+
+def test_main_with_half_the_leakage_inputs_fails(project, capsys):
+    assert datasheet.main(["datasheet", CONFIG, "build", "out.md", "--netlist", "controller.v"]) == 1
+    assert "--liberty" in capsys.readouterr().err
