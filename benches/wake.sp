@@ -32,13 +32,13 @@ Xdut vdd 0 inp inn clk en speed outap outan outbp outbn valid biaxial_sampler
 Xload outap outan outbp outbn 0 next_stage
 Cvalid valid 0 10f
 
-.save v(outap) v(outan) v(outbp) v(outbn) v(valid) v(en) v(vdd) v(clk) v(xdut.xcore.bias_ok)
+.save v(outap) v(outan) v(outbp) v(outbn) v(valid) v(en) v(vdd) v(clk) v(xdut.bias_ok)
 + v(xdut.xcore.phi1e_a) v(xdut.xcore.phi2_a) v(xdut.xcore.phi1e_b) v(xdut.xcore.phi2_b)
 
 .options klu
 
 .control
-tran 50p 12.2u 0 5n
+tran 50p 13.6u 0 5n
 let vouta = v(outap) - v(outan)
 let voutb = v(outbp) - v(outbn)
 let phi1e_a = v(xdut.xcore.phi1e_a)
@@ -49,7 +49,7 @@ let valid = v(valid)
 let en = v(en)
 let vdd = v(vdd)
 let clk = v(clk)
-let bias_ok = v(xdut.xcore.bias_ok)
+let bias_ok = v(xdut.bias_ok)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -27,7 +27,7 @@ Cvalid valid 0 10f
 .options klu
 
 .control
-tran 50p 1.3u 0 1n
+tran 50p 2.8u 0 1n
 let vouta = v(outap) - v(outan)
 let voutb = v(outbp) - v(outbn)
 let phi1e_a = v(xdut.xcore.phi1e_a)

@@ -362,10 +362,10 @@ def main(argv):
 FEEDTHROUGH_FREQUENCY = 9e6
 WAKE_CASES = (
     ("en", 0.0, 1.0e-6, "en", ("a", "b")),
-    ("ramp_slow", 1.05e-6, 12.2e-6, "vdd", ("a",)),
+    ("ramp_slow", 1.05e-6, 13.6e-6, "vdd", ("a",)),
 )
 WAKE_RAMP_CASES = (
-    ("ramp_fast", 0.0, 1.3e-6, "vdd", ("a", "b")),
+    ("ramp_fast", 0.0, 2.8e-6, "vdd", ("a", "b")),
 )
 POWERDOWN_CASES = (
     ("clock_running", 1.06e-6, 1.26e-6),

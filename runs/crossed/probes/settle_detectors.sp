@@ -29,7 +29,7 @@ Xdut vdd 0 inp inn clk en speed outap outan outbp outbn valid biaxial_sampler
 Xload outap outan outbp outbn 0 next_stage
 Cvalid valid 0 10f
 
-.save v(valid) v(xdut.xcore.bias_ok) v(xdut.xcore.vr) v(xdut.xcore.xbias.xcore.xn) v(xdut.xcore.xbias.xcore.h)
+.save v(valid) v(xdut.bias_ok) v(xdut.xcore.vr) v(xdut.xcore.xbias.xcore.xn) v(xdut.xcore.xbias.xcore.h)
 + v(xdut.xcore.xbias.xcore.hsn) v(xdut.xcore.xbias.xcore.sg) v(xdut.xcore.xbias.xcore.z) v(xdut.xcore.xbias.xcore.sdiv)
 + v(xdut.xcore.xbias.xcore.sref) v(xdut.xcore.xbias.xcore.hs) v(xdut.xcore.xbias.xcore.vdda) v(xdut.xcore.xbias.xcore.vdds)
 + v(xdut.xcore.xbias.xcore.sbe) v(xdut.xcore.xbias.xcore.sc1) v(xdut.xcore.xbias.xcore.sc2) v(xdut.xcore.xbias.xcore.vbn)
@@ -45,7 +45,7 @@ foreach t 600n
   meas tran hsn find v(xdut.xcore.xbias.xcore.hsn) at=$t
   meas tran sg find v(xdut.xcore.xbias.xcore.sg) at=$t
   meas tran z find v(xdut.xcore.xbias.xcore.z) at=$t
-  meas tran ok find v(xdut.xcore.bias_ok) at=$t
+  meas tran ok find v(xdut.bias_ok) at=$t
   meas tran vr find v(xdut.xcore.vr) at=$t
   meas tran hs find v(xdut.xcore.xbias.xcore.hs) at=$t
   meas tran divider find v(xdut.xcore.xbias.xcore.sdiv) at=$t

@@ -59,7 +59,7 @@ The core's n2 is four times n1 and both sit near moderate inversion, so the curr
 
 Vr is the sum of a small share of vdd and a larger share of an NMOS gate drop (vq), taken by a resistor network at the buffer's input. The gate drop is high at the slow corner, where the supply is low, and low at the fast corner, so Vr stays near 0.33 V at every corner with a slope of about 0.1 V/V. The buffer's output is a common-source NMOS with a PMOS source and 8 pF on the pin. Its impedance is about 150 ohm at 10 kHz and peaks near 1.1 kohm at 8 MHz. The switched C1 load pulls vr down by about 18 mV at the start of each track, and the buffer restores it within the track, so the value at the end of a track sits a few mV above the buffer's DC level. We trimmed the network for the end-of-track value with both channels at 40 MS/s.
 
-bias_ok is the AND of four detectors, through a Schmitt trigger and a buffer:
+bias_ok is the AND of five detectors, through a Schmitt trigger and a buffer:
 
 | Detector | High (good) when | Role |
 |---|---|---|
@@ -67,6 +67,7 @@ bias_ok is the AND of four detectors, through a Schmitt trigger and a buffer:
 | Diode pair | vdd exceeds one PMOS diode drop plus one NMOS gate drop | headroom of the input pair |
 | Switch replica | An lvt NMOS with its source on vr and its gate on vdda passes 1 uA, about 0.2 V of overdrive | headroom of the channel switches, and Vr settled after en |
 | Supply | vdd minus a PTAT drop (8.5 times the core's drop across its resistor) exceeds 0.87 of a pnp's VBE | sets the threshold at every corner |
+| Supply slew | vdd rises slower than about 0.05 V/us (ignored once bias_ok is high) | holds valid back until a supply ramp has ended |
 
 The held value moves with the supply, because the OTA's hold gain rises with headroom, so bias_ok must wait until the supply is close to its working range and not only until the bias can run. The supply detector compares two nodes on vdds, a copy of vdd behind a small PMOS switch (vdd rather than vdda, because the header's drop differs by up to 70 mV between corners). sdiv is vdds less a PTAT drop: half the core current, taken by a half replica of n2 and its resistor, flows through 17 unit copies of the core resistor, so the drop is 8.5 times nr (the core's drop across its resistor) at any resistor corner. sref is 0.87 of the VBE of a pnp_05v5_W0p68L0p68, fed from vdds through a resistor. The threshold is then 0.87 (VBE + 9.8 nr), a bandgap sum, and it moves only with the spread of nr itself, about 8% between ss and ff. It lies between 1175 and 1242 mV on the 1 ms and 10 us ramps at the locked corners and at the crossed corners of runs/crossed (table below and doc/failures/bias-ok-crossed-passives.md). The resistor copies must stay units, because one long resistor of the same value has a smaller share of contact resistance and leaves a 30 mV temperature slope. A small extra sink on sdiv is on while the comparator reads low, which gives 20 to 35 mV of hysteresis. sref drives the diode side of the comparator and sdiv the output side, so a "good" reading needs sdiv's device to pull the output down against the mirror. A second stage and two inverters make the output rail to rail.
 
@@ -74,7 +75,7 @@ The four detectors feed a NAND whose output z falls through a 1 uA core copy aga
 
 The current detector's pull-up is a resistor, not a current copy, so below about 0.8 V, where every device is subthreshold, it still reads the core as off and bias_ok stays low.
 
-The first valid sample after a supply ramp still carries the OTA's supply sensitivity. With the old bias_ok (near 1.05 V), the samples of the 10 us ramp stayed within 0.1% of their final value only above 1.27 V at tt and 1.43 V at ff_hot (the wake bench at tt and ff_hot, earlier bias_gen). valid rises about 600 ns, or 80 mV of that ramp, after bias_ok, so with the first supply detector tt passed with 0.058% (the ramp case of the wake bench at tt, clean-clone CI run). The present tree reads 0.313% there with that detector and 0.267% with the bandgap detector (wake at tt, schematic), so valid_after_settling now misses at tt as well. ff_hot cannot pass until the hold gain rises, because its threshold must stay below the 1.25 V minimum supply. On a ramp much slower than 10 us the first valid sample comes at the threshold itself, which the same samples put at about 0.2% off at tt.
+The held value moves with the supply, because the OTA's hold gain (42 to 46 dB) follows the headroom. On the wake bench's 10 us ramp the supply detector trips near 1.2 V, well before the ramp ends, and with it alone the first valid sample read 1.54% off its settled value at ff_hot and 0.27% at tt. The supply slew detector keeps bias_ok low while the supply still rises. A 2 pF MIM capacitor from vdd feeds a diode-connected NMOS (rd), whose copy pulls rg low against a 0.1 uA PMOS source from the core, so rg reads bad while vdd rises faster than about 0.05 V/us. When the ramp stops, the diode current dies away as 1/t, and rg reads good 0.4 to 1.1 us after the end of a 10 us ramp and 0.8 to 1.6 us after a 0.1 us ramp (startup bench, all four corners). With en rising on a steady supply the capacitor carries no current, so the wake-up from en is unchanged. Once bias_ok is high the bias_ok logic ignores rg, so supply ripple in operation can never drop bias_ok. On a ramp much slower than 10 us (the 1 ms ramp of startup_slow) the slew is below the detector's threshold, and the first valid sample still comes near the supply detector's threshold.
 
 ### Power-down
 

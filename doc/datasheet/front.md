@@ -53,11 +53,11 @@ A channel samples on the falling edge of clk that ends its track. In 40 MS/s mod
 The sequence after en rises, with the times of the wake bench at ss_cold in {{run}}:
 
 1. en reaches the bias generator through a kit buffer, and the clock gate at the pin starts passing clk.
-2. The bias generator starts, and bias_ok rises once the core current, the headroom of the input pair and the switches, and the supply all read good. On a supply ramp with en high, bias_ok also waits for the supply, whose threshold lay between {{startup_slow/ss_cold:bias_ok_vdd_mv|.0f}} mV (1 ms ramp, ss_cold) and {{startup/ff_hot:bias_ok_vdd_mv|.0f}} mV (10 us ramp, ff_hot) in the startup benches of {{run}}.
+2. The bias generator starts, and bias_ok rises once the core current, the headroom of the input pair and the switches, and the supply all read good. On a supply ramp with en high, bias_ok also waits until the supply has stopped rising faster than about 0.05 V/us, and for the supply level, whose threshold lay between {{startup_slow/ss_cold:bias_ok_vdd_mv|.0f}} mV (1 ms ramp, ss_cold) and {{startup/ff_hot:bias_ok_vdd_mv|.0f}} mV (10 us ramp, ff_hot) in the startup benches of {{run}}.
 3. The controller is held in reset while en and bias_ok are not both high. After the reset is released through two flip-flops, the channels start running 100 ns later, and valid rises 400 ns after that (4 and 16 clock cycles at 40 MS/s, 2 and 8 at 20 MS/s). valid rises on a falling clock edge that hands the next track to channel A.
 4. At ss_cold the first sample within 0.1% of its settled value came {{wake/ss_cold:en_time_ns|.0f}} ns after en, and valid rose {{wake/ss_cold:en_valid_ns|.0f}} ns after en, {{wake/ss_cold:en_margin_ns|.0f}} ns after that sample.
 
-valid falls as soon as en falls. After a slow supply ramp with en high the first valid sample still carries the OTA's supply sensitivity: on the wake bench's 10 us ramp it was {{wake/ff_hot:ramp_slow_valid_error_pct|.2f}}% off its settled value at ff_hot and {{wake/tt:ramp_slow_valid_error_pct|.2f}}% at tt, against 0.1%. A fast ramp (0.1 us) leaves the first valid sample within {{wake_ramp/ff_hot:valid_error_pct|.4f}}% at ff_hot.
+valid falls as soon as en falls. After a supply ramp with en high the first valid sample was within {{wake/ff_hot:ramp_slow_valid_error_pct|.4f}}% of its settled value at ff_hot and {{wake/tt:ramp_slow_valid_error_pct|.4f}}% at tt on the wake bench's 10 us ramp, and within {{wake_ramp/ff_hot:valid_error_pct|.4f}}% at ff_hot after a 0.1 us ramp. The slew detector adds about 0.4 to 1.1 us after the end of a 10 us ramp and 0.8 to 1.6 us after a 0.1 us ramp. On a ramp much slower than 10 us (1 ms) the slew stays below the detector's threshold, so valid comes about 0.5 us after the supply passes the level threshold, while the supply still rises. No bench measures the held value on such a ramp.
 
 ## Input load
 
