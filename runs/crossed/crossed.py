@@ -29,13 +29,20 @@ BENCHES = {
     ]),
     "startup": ("sampler", [
         ("time_ns", ("row", "bias_startup")),
-        ("bias_ok_vdd_mv", ("own", None, 1250)),
+        ("bias_ok_vdd_mv", None),
         ("bias_ok_edges_en", ("own", 1, 1)),
         ("bias_ok_edges_fast", ("own", 1, 1)),
         ("bias_ok_edges_slow", ("own", 1, 1)),
         ("ib_ua", None),
         ("vr_mv", None),
         ("vg_mv", None),
+    ]),
+    # bias_ok waits for the end of the 10 us ramp, so its level threshold
+    # shows only on the 1 ms ramp, where the supply slews too slowly to hold it
+    "startup_slow": ("sampler", [
+        ("bias_ok_vdd_mv", ("own", None, 1250)),
+        ("bias_ok_edges", ("row", "bias_ok_single_edge")),
+        ("ib_at_ok_pct", None),
     ]),
     "vr_loop": ("sampler", [
         ("phase_margin_deg", ("row", "vr_buffer_stability")),
@@ -290,7 +297,7 @@ def main(argv):
     benches = args.bench or list(BENCHES)
     if args.action == "run":
         # the longest benches go first, so that the three workers finish together
-        order = ["settle", "phases", "channel", "loop", "startup", "vr_loop"]
+        order = ["settle", "phases", "channel", "loop", "startup", "vr_loop", "startup_slow"]
         jobs = [(bench, corner) for bench in order if bench in benches for corner in corners]
         run_all(jobs, args.cores.split(","))
     failures = table(benches, corners)

@@ -21,7 +21,8 @@ The four locked corners stack the slow factors together and the fast factors tog
 | Block | Bench | Rows | Also judged here |
 |---|---|---|---|
 | sh_ota, sh_cmfb | loop | ota_stability, cmfb_stability, hold_gain, reset_gain | |
-| bias_gen | startup | bias_startup | bias_ok rises below the 1.25 V minimum supply on the 10 us ramp (bias_ok_vdd_mv at most 1250), and exactly once after en and on each ramp |
+| bias_gen | startup | bias_startup | bias_ok rises exactly once after en and on each ramp |
+| bias_gen | startup_slow | bias_ok_single_edge | bias_ok rises below the 1.25 V minimum supply on the 1 ms ramp (bias_ok_vdd_mv at most 1250) |
 | bias_gen | vr_loop | vr_buffer_stability | |
 | phase_gen | phases | none | non-overlaps and the phi1e lead at least 0, track and reset (phi1e and phi1 high) at least 12.0 ns as cells/README.md gives for the locked corners, no idle edges |
 | drawn channel | channel, extracted | channel_settling | |
@@ -243,6 +244,30 @@ The two bias_ok faults above were mended in bias_gen (doc/failures/bias-ok-cross
 | fs_hot_hv | 1242 | 1228 | 1, 1, 1, 1 | 98 |
 
 The threshold now lies between 1.175 and 1.242 V at every corner, with 3 mV to spare against the 1.245 V aimed at on the 10 us ramp at ff_hot and fs_hot_hv. The whole-circuit settle, run by hand on the mended cell, now meets its row at ss_hot_lowrc (0.0116%). The drawn channel's misses at ff_hot_lv and fs_hot_hv are not mended and stand in signoff/pending as crossed_channel_settling.
+
+## After the supply slew detector
+
+bias_gen later gained a fifth detector, which holds bias_ok low while the supply rises faster than about 0.05 V/us (doc/failures/valid-before-supply-ramp-ends.md). On the 10 us ramp bias_ok now rises after the ramp ends, so the level threshold shows only on the 1 ms ramp, and startup_slow joined the benches above with the 1250 mV check that startup used to carry. `python3 runs/crossed/crossed.py run --bench startup` and `--bench startup_slow` ran both benches at all fifteen corners on cores 5 to 7 on 2026-12-20, on the tree of commit 6a47819, 30 runs in 8.9 CPU minutes.
+
+| Corner | bias_startup (ns) | bias_ok after the 0.1 us ramp ends (ns) | bias_ok after the 10 us ramp ends (ns) | bias_ok supply, 1 ms ramp (mV) | bias_ok edges (en, 0.1 us, 10 us, 1 ms) |
+|---|---|---|---|---|---|
+| tt | 117 | 1145 | 679 | 1197 | 1, 1, 1, 1 |
+| ss_cold | 185 | 1622 | 1136 | 1175 | 1, 1, 1, 1 |
+| ss_hot | 143 | 1634 | 1084 | 1178 | 1, 1, 1, 1 |
+| ff_hot | 101 | 833 | 377 | 1229 | 1, 1, 1, 1 |
+| ss_cold_hv | 120 | 1618 | 1180 | 1175 | 1, 1, 1, 1 |
+| ss_cold_lowrc | 150 | 993 | 531 | 1216 | 1, 1, 1, 1 |
+| ss_hot_lowrc | 110 | 993 | 468 | 1220 | 1, 1, 1, 1 |
+| ff_hot_lv | 102 | 812 | 302 | 1229 | 1, 1, 1, 1 |
+| ff_hot_highrc | 121 | 1379 | 897 | 1187 | 1, 1, 1, 1 |
+| ff_cold | 104 | 808 | 405 | 1217 | 1, 1, 1, 1 |
+| ff_cold_lv | 113 | 794 | 343 | 1217 | 1, 1, 1, 1 |
+| sf_cold_lv | 174 | 1495 | 1015 | 1186 | 1, 1, 1, 1 |
+| fs_cold_lv | 137 | 1418 | 939 | 1179 | 1, 1, 1, 1 |
+| sf_hot_hv | 108 | 906 | 442 | 1218 | 1, 1, 1, 1 |
+| fs_hot_hv | 100 | 899 | 435 | 1228 | 1, 1, 1, 1 |
+
+The ramp ends are 0.3 us and 10.2 us into the startup bench. bias_startup still meets its row everywhere, every ramp gives one bias_ok edge, and the 1 ms thresholds are those of the table above. The longest wait, 1.18 us after a 10 us ramp at ss_cold_hv, still leaves valid inside the wake bench's record, which runs 2.5 us past the ramp. wake itself was not run at the crossed corners.
 
 ## Not run
 
