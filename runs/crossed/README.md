@@ -269,6 +269,30 @@ bias_gen later gained a fifth detector, which holds bias_ok low while the supply
 
 The ramp ends are 0.3 us and 10.2 us into the startup bench. bias_startup still meets its row everywhere, every ramp gives one bias_ok edge, and the 1 ms thresholds are those of the table above. The longest wait, 1.18 us after a 10 us ramp at ss_cold_hv, still leaves valid inside the wake bench's record, which runs 2.5 us past the ramp. wake itself was not run at the crossed corners.
 
+## The drawn channel after its capacitor array was redrawn
+
+The misses of channel_settling at ff_hot_lv and fs_hot_hv above were found on the drawn channel of commit 2a6fc98. The channel was redrawn after that run, with C1, C2 and C3 as a common-centroid array of MIM units and the ib pin pulled up in power-down (layout/README.md). `python3 runs/crossed/crossed.py run --bench channel` ran the channel bench on the redrawn channel at all fifteen corners on 2026-12-20 (cores 5 to 7, the tree of commit a76af8e, 15 runs in 14.2 CPU minutes).
+
+| Corner | settling_error_pct (at most 0.1 either way) | hold_cm_v | channel_current_ua |
+|---|---|---|---|
+| tt | 0.0222 | 0.583 | 967 |
+| ss_cold | 0.0481 | 0.545 | 911 |
+| ss_hot | 0.0190 | 0.538 | 948 |
+| ff_hot | -0.0499 | 0.749 | 1052 |
+| ss_cold_hv | 0.0911 | 0.665 | 943 |
+| ss_cold_lowrc | 0.0799 | 0.536 | 911 |
+| ss_hot_lowrc | 0.0177 | 0.529 | 948 |
+| ff_hot_lv | -0.0828 | 0.622 | 1021 |
+| ff_hot_highrc | -0.0386 | 0.750 | 1052 |
+| ff_cold | 0.0609 | 0.644 | 990 |
+| ff_cold_lv | 0.0294 | 0.528 | 960 |
+| sf_cold_lv | 0.0389 | 0.533 | 878 |
+| fs_cold_lv | -0.0100 | 0.558 | 1002 |
+| sf_hot_hv | 0.0561 | 0.626 | 950 |
+| fs_hot_hv | -0.0659 | 0.825 | 1099 |
+
+The row is met at every corner, so it has left the pending list. The margin is smallest at ss_cold_hv (0.091%) and ff_hot_lv (-0.083%). The merged-finger netlist that the whole circuit simulates reads -0.080% at ff_hot_lv (`signoff sim runs/crossed/sampler.toml channel`), close to the unmerged extraction's -0.083%. The three design attempts recorded against the old miss (runs/attempts/crossed_channel_settling-1.md to -3.md) were made on the schematic, which met the row at both corners before and after, and none was adopted. The xqp headroom that they address is still the cause of the low hold gain (hold_gain).
+
 ## Not run
 
 sample40, sample20, wake, wake_ramp, powerdown, feedthrough, offset and startup_slow were not run at the crossed corners, nor any bench with mismatch samples. The rows that only those benches hold (hold_common_mode, valid_after_settling, wake_up, feedthrough, offset_mismatch and the whole-circuit SNDR rows among them) have no crossed figure.
