@@ -11,6 +11,7 @@ include rtl/rules.mk
 include flow/rules.mk
 include layout/rules.mk
 include runs/crossed/rules.mk
+include runs/sweeps/rules.mk
 
 # Python packages that the measurements, the model and the tests import
 setup: build/setup.stamp
