@@ -55,6 +55,7 @@ def run_signoff(argv, log):
     """Runs one signoff command and returns its record: exit code, CPU time and wall time."""
     log = Path(log)
     log.parent.mkdir(parents=True, exist_ok=True)
+    tree = commit()
     start = time.time()
     with open(log, "w") as stream:
         process = subprocess.Popen(argv, stdout=stream, stderr=subprocess.STDOUT)
@@ -66,7 +67,7 @@ def run_signoff(argv, log):
         "started": datetime.datetime.fromtimestamp(start, datetime.timezone.utc).isoformat(timespec="seconds"),
         "cpu_s": round(usage.ru_utime + usage.ru_stime, 1),
         "wall_s": round(time.time() - start, 1),
-        "commit": commit(),
+        "commit": tree,
     }
 
 
@@ -85,10 +86,19 @@ def save_record(path, key, record):
 
 
 def schematic_benches(config):
-    """Benches that carry a row, in the configuration's order, less those that simulate no corner."""
+    """Benches that carry a row, less those that simulate no corner.
+
+    Benches with mismatch samples come last, fewest samples first, so that a
+    sweep cut short still holds every plain bench.
+    """
     benches = {bench["name"]: bench for bench in config.get("bench", [])}
-    carried = {row["figure"].split(".")[0] for row in config.get("spec", []) if "figure" in row}
-    return [name for name, bench in benches.items() if name in carried and "no_corners" not in bench]
+    samples = {}
+    for row in config.get("spec", []):
+        if "figure" in row:
+            bench = row["figure"].split(".")[0]
+            samples[bench] = max(samples.get(bench, 0), row.get("samples", 0))
+    chosen = [name for name, bench in benches.items() if name in samples and "no_corners" not in bench]
+    return sorted(chosen, key=lambda name: samples[name])
 
 
 def run_schematic(args):
