@@ -1,0 +1,172 @@
+"""The model's SNDR and SFDR against input frequency, from the channels that model runs saved."""
+
+import argparse
+import csv
+import math
+import re
+import statistics
+import sys
+from pathlib import Path
+
+from . import record, saved
+
+SAMPLE = re.compile(r"(.+)_sample_(\d+)")
+LOWEST = 1e6
+STEP = 0.5e6
+
+
+class ScanError(ValueError):
+    """Run folders that cannot be scanned."""
+
+
+def is_prime(number):
+    if number < 2:
+        return False
+    return all(number % divisor for divisor in range(2, math.isqrt(number) + 1))
+
+
+def prime_cycles(lowest=LOWEST, step=STEP, count=record.COUNT, rate=record.RATE):
+    """Prime cycle counts of the record, the nearest to every step from lowest up, and the largest below fs/2.
+
+    The record's own 919 cycles are always among them, so the row's figure
+    can be read off the scan.
+    """
+    nyquist = count // 2
+    top = max(number for number in range(2, nyquist) if is_prime(number))
+    chosen = {record.CYCLES, top}
+    target = lowest
+    while target * count / rate < top:
+        wanted = target * count / rate
+        below = next(number for number in range(math.floor(wanted), 1, -1) if is_prime(number))
+        above = next(number for number in range(math.ceil(wanted), nyquist) if is_prime(number))
+        chosen.add(below if wanted - below <= above - wanted else above)
+        target += step
+    return sorted(chosen)
+
+
+def run_folders(paths):
+    """Each run folder under the paths: a folder that holds a saved channel file, or the folders inside one."""
+    runs = []
+    for path in map(Path, paths):
+        if not path.is_dir():
+            raise ScanError(f"{path}: no such folder")
+        if (path / saved.NAME).exists():
+            runs.append(path)
+            continue
+        inside = sorted(folder for folder in path.iterdir() if folder.is_dir())
+        if not inside:
+            raise ScanError(f"{path}: neither a run folder nor a folder of runs")
+        runs += inside
+    return runs
+
+
+def group_of(folder):
+    """(corner, True) for a mismatch sample, (corner, False) for a plain run."""
+    found = SAMPLE.fullmatch(Path(folder).name)
+    return (found[1], True) if found else (Path(folder).name, False)
+
+
+def scan_run(folder, cycles):
+    """{cycles: (SNDR, SFDR)} of one run, with its own noise and seed."""
+    try:
+        channels, sigma, seed = saved.read(folder)
+    except saved.SavedError as error:
+        raise ScanError(str(error)) from None
+    result = {}
+    for count in cycles:
+        figures = record.figures(channels, sigma, seed, cycles=count)
+        result[count] = (figures["sndr_db"], figures["sfdr_db"])
+    return result
+
+
+def low_side(values):
+    """Mean, sample sigma and mean minus three sigma."""
+    if len(values) < 2:
+        raise ScanError(f"{len(values)} values; a sigma needs two or more")
+    mean = statistics.fmean(values)
+    sigma = statistics.stdev(values)
+    return mean, sigma, mean - 3 * sigma
+
+
+def summarise(results, cycles):
+    """Rows of the scan: each corner's plain run and its samples' statistics at every frequency."""
+    groups = {}
+    for folder, scanned in results.items():
+        groups.setdefault(group_of(folder), []).append(scanned)
+    rows = []
+    for (corner, sampled), members in groups.items():
+        for count in cycles:
+            sndr = [member[count][0] for member in members]
+            sfdr = [member[count][1] for member in members]
+            row = {"corner": corner, "runs": "samples" if sampled else "plain", "count": len(members),
+                   "cycles": count, "frequency_mhz": record.frequency(count) / 1e6}
+            if sampled:
+                for name, values in (("sndr", sndr), ("sfdr", sfdr)):
+                    mean, sigma, low = low_side(values)
+                    row |= {f"{name}_mean_db": mean, f"{name}_sigma_db": sigma, f"{name}_mean_minus_3sigma_db": low}
+            else:
+                if len(members) != 1:
+                    raise ScanError(f"{len(members)} plain runs named {corner}")
+                row |= {"sndr_mean_db": sndr[0], "sfdr_mean_db": sfdr[0]}
+            rows.append(row)
+    return rows
+
+
+def worst_corners(rows, figure):
+    """{cycles: (corner, value)} of the lowest mean minus three sigma of a figure over the corners' samples."""
+    worst = {}
+    for row in rows:
+        if row["runs"] != "samples":
+            continue
+        value = row[f"{figure}_mean_minus_3sigma_db"]
+        if row["cycles"] not in worst or value < worst[row["cycles"]][1]:
+            worst[row["cycles"]] = (row["corner"], value)
+    if not worst:
+        raise ScanError("no mismatch samples, so no mean minus three sigma")
+    return worst
+
+
+COLUMNS = ["corner", "runs", "count", "cycles", "frequency_mhz",
+           "sndr_mean_db", "sndr_sigma_db", "sndr_mean_minus_3sigma_db",
+           "sfdr_mean_db", "sfdr_sigma_db", "sfdr_mean_minus_3sigma_db"]
+
+
+def write_csv(path, rows, sources):
+    with open(path, "w", newline="") as stream:
+        stream.write(f"# generated by python3 -m model.scan from the model runs in {', '.join(map(str, sources))}; do not edit\n")
+        writer = csv.writer(stream)
+        writer.writerow(COLUMNS)
+        for row in rows:
+            writer.writerow([f"{row[name]:.6g}" if isinstance(row.get(name), float) else row.get(name, "")
+                             for name in COLUMNS])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.scan", description=__doc__)
+    parser.add_argument("folders", nargs="+", help="model run folders, or folders of them")
+    parser.add_argument("--csv", help="write the scan here")
+    args = parser.parse_args(argv)
+    cycles = prime_cycles()
+    try:
+        runs = run_folders(args.folders)
+        results = {folder: scan_run(folder, cycles) for folder in runs}
+        rows = summarise(results, cycles)
+        worst = {name: worst_corners(rows, name) for name in ("sndr", "sfdr")} if any(
+            row["runs"] == "samples" for row in rows) else None
+    except ScanError as error:
+        print(f"model.scan: {error}", file=sys.stderr)
+        return 1
+    if args.csv:
+        write_csv(args.csv, rows, args.folders)
+    print(f"{len(runs)} runs, {len(cycles)} frequencies from {record.frequency(cycles[0]) / 1e6:.3f} "
+          f"to {record.frequency(cycles[-1]) / 1e6:.3f} MHz")
+    if worst:
+        print(f"{'cycles':>6} {'MHz':>8} {'SNDR -3s':>9} {'corner':<8} {'SFDR -3s':>9} {'corner':<8}")
+        for count in cycles:
+            (sndr_corner, sndr), (sfdr_corner, sfdr) = worst["sndr"][count], worst["sfdr"][count]
+            print(f"{count:>6} {record.frequency(count) / 1e6:>8.3f} {sndr:>9.2f} {sndr_corner:<8} {sfdr:>9.2f} {sfdr_corner:<8}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
