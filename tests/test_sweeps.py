@@ -109,3 +109,10 @@ def test_figure_rows_group_samples_by_corner():
     assert rows[1][:4] == ["tt", "samples", "x", 2]
     assert rows[1][4:] == ["2", sweeps.number(math.sqrt(2)), "1", "3"]
     assert rows[2][0] == "ss_cold"
+
+
+def test_own_corners_of_a_row():
+    config = {"corner": [{"name": "ss_cold", "process": "ss"}, {"name": "tt", "process": "tt"}]}
+    assert sweeps.own_corners(config, {"corners": ["ss_cold"]}) == ["ss_cold"]
+    assert sweeps.own_corners(config, {"samples": 30}) == ["tt"]
+    assert sweeps.own_corners(config, {}) == ["ss_cold", "tt"]

@@ -245,12 +245,23 @@ def figure_rows(runs, corners):
     return rows
 
 
+def own_corners(config, row):
+    """The corners that a row names, or the typical corner for a sampled row that names none, or every corner."""
+    corners = [corner["name"] for corner in config["corner"]]
+    if row.get("corners"):
+        return list(row["corners"])
+    if row.get("samples"):
+        return [corner["name"] for corner in config["corner"] if corner["process"] == "tt"][:1]
+    return corners
+
+
 def write_schematic(args):
     config = load_config(CONFIG, ROOT)
     corners = [corner["name"] for corner in config["corner"]]
     folder = OUT / "schematic"
     record = json.loads((folder / "runs.json").read_text()) if (folder / "runs.json").exists() else {}
     command = "runs/sweeps/sweeps.py schematic-csv"
+    specs = {row["name"]: row for row in config["spec"]}
     rows, figures, benches, problems = [], [], [], []
     for bench in schematic_benches(config):
         log = folder / f"{bench}.log"
@@ -264,7 +275,10 @@ def write_schematic(args):
             with open(values, newline="") as stream:
                 for entry in csv.DictReader(stream):
                     status = verdicts.get(entry["row"], ("not printed", ""))[0]
-                    rows.append([bench, entry["row"], entry["where"], entry["value"], entry["unit"], status])
+                    corner = entry["where"].split(",")[0]
+                    own = "yes" if corner in own_corners(config, specs[entry["row"]]) else "no"
+                    rows.append([bench, entry["row"], corner, entry["where"], own, entry["value"], entry["unit"],
+                                 status])
         for row in (row["name"] for row in config["spec"] if row.get("figure", "").split(".")[0] == bench):
             if row not in verdicts:
                 problems.append(f"{bench}: signoff printed no verdict for row {row}")
@@ -278,7 +292,7 @@ def write_schematic(args):
             problems.append(f"{bench}: {error}")
             count = ""
         benches.append([bench, done["exit"], count, done["cpu_s"], done["wall_s"], done["commit"]])
-    write_csv(HERE / "schematic_rows.csv", command, ["bench", "row", "where", "value", "unit", "status"], rows)
+    write_csv(HERE / "schematic_rows.csv", command, ["bench", "row", "corner", "where", "own_corner", "value", "unit", "row_status"], rows)
     write_csv(HERE / "schematic_figures.csv", command,
               ["bench", "corner", "runs", "figure", "count", "mean", "sigma", "least", "greatest"], figures)
     write_csv(HERE / "schematic_runs.csv", command, ["bench", "exit", "runs", "cpu_s", "wall_s", "commit"], benches)
