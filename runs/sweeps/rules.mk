@@ -3,6 +3,7 @@
 # taskset -c 2-4 make sweep-schematic.
 
 SWEEP_MODEL_RUNS ?= build/signoff/sampler/spec/model
+SWEEP_SNDR_CSV ?= runs/sweeps/sndr_scan.csv
 
 .PHONY: sweeps sweep-offset sweep-sndr sweep-schematic
 sweeps: sweep-offset sweep-sndr sweep-schematic
@@ -15,7 +16,7 @@ sweep-offset: setup build/rtl/controller.vvp layout kit
 # The model's SNDR and SFDR against input frequency, from the channels that
 # every model run folder under SWEEP_MODEL_RUNS saved
 sweep-sndr: setup
-	$(PYTHON) -m model.scan $(SWEEP_MODEL_RUNS) --csv runs/sweeps/sndr_scan.csv
+	$(PYTHON) -m model.scan $(SWEEP_MODEL_RUNS) --csv $(SWEEP_SNDR_CSV)
 
 # Every bench that carries a row, at every corner, on the schematic
 sweep-schematic: setup build/rtl/controller.vvp layout kit
