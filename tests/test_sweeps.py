@@ -116,3 +116,12 @@ def test_own_corners_of_a_row():
     assert sweeps.own_corners(config, {"corners": ["ss_cold"]}) == ["ss_cold"]
     assert sweeps.own_corners(config, {"samples": 30}) == ["tt"]
     assert sweeps.own_corners(config, {}) == ["ss_cold", "tt"]
+
+
+def test_outside_a_limit_on_either_side():
+    assert sweeps.outside({"max": 3.5}, 4.18)
+    assert not sweeps.outside({"max": 3.5}, 3.5)
+    assert sweeps.outside({"min": 48}, 47.9)
+    assert not sweeps.outside({"min": 48}, 55.0)
+    assert sweeps.outside({"min": -1.5, "max": 1.5}, -1.6)
+    assert sweeps.limit_text({"min": -1.5, "max": 1.5}) == "at least -1.5, at most 1.5"

@@ -301,6 +301,48 @@ def write_schematic(args):
     return 1 if problems else 0
 
 
+# Tables for the README
+
+def read_csv(path):
+    with open(path, newline="") as stream:
+        lines = [line for line in stream if not line.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+def limit_text(row):
+    parts = [f"{word} {row[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in row]
+    return ", ".join(parts)
+
+
+def outside(row, value):
+    return "min" in row and value < row["min"] or "max" in row and value > row["max"]
+
+
+def markdown(args):
+    config = load_config(CONFIG, ROOT)
+    corners = [corner["name"] for corner in config["corner"]]
+    specs = {row["name"]: row for row in config["spec"]}
+    print("| Row | Limit | Unit | " + " | ".join(corners) + " | signoff, all four corners |")
+    print("|---" * (len(corners) + 4) + "|")
+    table = {}
+    for entry in read_csv(HERE / "schematic_rows.csv"):
+        table.setdefault(entry["row"], {"status": entry["row_status"], "unit": entry["unit"]}).setdefault(
+            entry["corner"], []).append((float(entry["value"]), entry["own_corner"] == "yes"))
+    for name, found in table.items():
+        row = specs[name]
+        cells = []
+        for corner in corners:
+            values = found.get(corner, [])
+            text = " to ".join(f"{value:.4g}" for value, _ in values)
+            if values and any(outside(row, value) for value, _ in values):
+                text += " missed"
+            if values and not values[0][1]:
+                text = f"({text})"
+            cells.append(text)
+        print(f"| {name} | {limit_text(row)} | {found['unit']} | " + " | ".join(cells) + f" | {found['status']} |")
+    return 0
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="runs/sweeps/sweeps.py")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -317,6 +359,8 @@ def main(argv):
     offset_csv.set_defaults(action=write_offset)
     schematic_csv = commands.add_parser("schematic-csv", help="the schematic sweep's rows, figures and runs as CSV")
     schematic_csv.set_defaults(action=write_schematic)
+    tables = commands.add_parser("markdown", help="the schematic rows as a Markdown table, for the README")
+    tables.set_defaults(action=markdown)
     args = parser.parse_args(argv)
     try:
         return args.action(args)
