@@ -125,3 +125,14 @@ def test_outside_a_limit_on_either_side():
     assert not sweeps.outside({"min": 48}, 55.0)
     assert sweeps.outside({"min": -1.5, "max": 1.5}, -1.6)
     assert sweeps.limit_text({"min": -1.5, "max": 1.5}) == "at least -1.5, at most 1.5"
+
+
+def test_a_stopped_sweep_counts_its_unfinished_runs(tmp_path):
+    offset_runs(tmp_path, [1.0, -2.0, 0.5])
+    (tmp_path / "spec" / "offset" / "tt_sample_3" / "post.log").unlink()
+    finished, unfinished = sweeps.finished_runs(tmp_path, OFFSET)
+    assert sorted(finished) == ["tt_sample_1", "tt_sample_2"]
+    assert finished["tt_sample_2"]["difference_mv"] == ["-2.0"]
+    assert unfinished == ["tt_sample_3"]
+    with pytest.raises(sweeps.SweepError):
+        sweeps.finished_runs(tmp_path / "none", OFFSET)

@@ -153,6 +153,20 @@ def runs_of(folder, bench):
     return runs
 
 
+def finished_runs(folder, bench):
+    """The runs of a sweep that was stopped: ({run: figures} of those that printed, [names of the rest])."""
+    spec = Path(folder) / "spec" / bench["name"]
+    if not spec.is_dir():
+        raise SweepError(f"{spec}: no runs of bench {bench['name']}")
+    finished, unfinished = {}, []
+    for run in sorted(path for path in spec.iterdir() if path.is_dir()):
+        try:
+            finished[run.name] = run_figures(run, bench)
+        except DatasheetError:
+            unfinished.append(run.name)
+    return finished, unfinished
+
+
 def one_value(figures, name, run):
     values = figures.get(name)
     if not values:
@@ -265,6 +279,12 @@ def write_schematic(args):
     rows, figures, benches, problems = [], [], [], []
     for bench in schematic_benches(config):
         log = folder / f"{bench}.log"
+        if bench not in record and (folder / bench / "spec" / bench).is_dir():
+            finished, unfinished = finished_runs(folder / bench, bench_entry(config, bench))
+            figures += [[bench, *row] for row in figure_rows(finished, corners)] if finished else []
+            benches.append([bench, "stopped", f"{len(finished)} of {len(finished) + len(unfinished)} finished",
+                            "", "", ""])
+            continue
         if bench not in record or not log.exists():
             benches.append([bench, "not run", "", "", "", ""])
             continue
