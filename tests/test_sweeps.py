@@ -136,3 +136,9 @@ def test_a_stopped_sweep_counts_its_unfinished_runs(tmp_path):
     assert unfinished == ["tt_sample_3"]
     with pytest.raises(sweeps.SweepError):
         sweeps.finished_runs(tmp_path / "none", OFFSET)
+
+
+def test_sweep_runs_of_a_bench_take_its_corner_reruns():
+    record = {"wake": {}, "wake.ss_cold": {}, "wake_ramp": {}}
+    assert sweeps.sweep_runs(record, "wake") == ["wake", "wake.ss_cold"]
+    assert sweeps.sweep_runs(record, "wake_ramp") == ["wake_ramp"]

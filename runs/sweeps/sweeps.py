@@ -108,11 +108,12 @@ def run_schematic(args):
     cores = str(args.cores or len(os.sched_getaffinity(0)))
     folder = OUT / "schematic"
     for bench in benches:
-        argv = ["signoff", "sim", CONFIG, bench, "--corner", corners, "--schematic", "-j", cores,
-                "--out", str(folder / bench)]
-        record = run_signoff(argv, folder / f"{bench}.log")
-        save_record(folder / "runs.json", bench, record)
-        print(f"{bench}: exit {record['exit']}, {record['cpu_s']} s CPU, {record['wall_s']} s", flush=True)
+        key = f"{bench}.{args.corner}" if args.corner else bench
+        argv = ["signoff", "sim", CONFIG, bench, "--corner", args.corner or corners, "--schematic", "-j", cores,
+                "--out", str(folder / key)]
+        record = run_signoff(argv, folder / f"{key}.log")
+        save_record(folder / "runs.json", key, record)
+        print(f"{key}: exit {record['exit']}, {record['cpu_s']} s CPU, {record['wall_s']} s", flush=True)
     return 0
 
 
@@ -269,6 +270,11 @@ def own_corners(config, row):
     return corners
 
 
+def sweep_runs(record, bench):
+    """The record keys of a bench: its sweep, and any rerun of one corner (BENCH.CORNER)."""
+    return [key for key in record if key == bench or key.startswith(bench + ".")]
+
+
 def write_schematic(args):
     config = load_config(CONFIG, ROOT)
     corners = [corner["name"] for corner in config["corner"]]
@@ -278,44 +284,42 @@ def write_schematic(args):
     specs = {row["name"]: row for row in config["spec"]}
     rows, figures, benches, problems = [], [], [], []
     for bench in schematic_benches(config):
-        log = folder / f"{bench}.log"
-        if bench not in record and (folder / bench / "spec" / bench).is_dir():
-            finished, unfinished = finished_runs(folder / bench, bench_entry(config, bench))
+        entry = bench_entry(config, bench)
+        keys = sweep_runs(record, bench)
+        if not keys and (folder / bench / "spec" / bench).is_dir():
+            finished, unfinished = finished_runs(folder / bench, entry)
             figures += [[bench, *row] for row in figure_rows(finished, corners)] if finished else []
-            benches.append([bench, "stopped", f"{len(finished)} of {len(finished) + len(unfinished)} finished",
+            benches.append([bench, bench, "stopped", f"{len(finished)} of {len(finished) + len(unfinished)} finished",
                             "", "", ""])
             continue
-        if bench not in record or not log.exists():
-            benches.append([bench, "not run", "", "", "", ""])
+        if not keys:
+            benches.append([bench, bench, "not run", "", "", "", ""])
             continue
-        done = record[bench]
-        verdicts = row_verdicts(log)
-        values = folder / bench / "spec" / "values.csv"
-        if values.exists():
-            with open(values, newline="") as stream:
-                for entry in csv.DictReader(stream):
-                    status = verdicts.get(entry["row"], ("not printed", ""))[0]
-                    corner = entry["where"].split(",")[0]
-                    own = "yes" if corner in own_corners(config, specs[entry["row"]]) else "no"
-                    rows.append([bench, entry["row"], corner, entry["where"], own, entry["value"], entry["unit"],
-                                 status])
-        for row in (row["name"] for row in config["spec"] if row.get("figure", "").split(".")[0] == bench):
-            if row not in verdicts:
-                problems.append(f"{bench}: signoff printed no verdict for row {row}")
-            elif not values.exists() or verdicts[row][0].startswith("not"):
-                problems.append(f"{bench}: row {row}: {verdicts[row][0]}: {verdicts[row][1]}")
-        try:
-            runs = runs_of(folder / bench, bench_entry(config, bench))
-            figures += [[bench, *row] for row in figure_rows(runs, corners)]
-            count = len(runs)
-        except SweepError as error:
-            problems.append(f"{bench}: {error}")
-            count = ""
-        benches.append([bench, done["exit"], count, done["cpu_s"], done["wall_s"], done["commit"]])
-    write_csv(HERE / "schematic_rows.csv", command, ["bench", "row", "corner", "where", "own_corner", "value", "unit", "row_status"], rows)
+        for key in sorted(keys):
+            done = record[key]
+            verdicts = row_verdicts(folder / f"{key}.log")
+            values = folder / key / "spec" / "values.csv"
+            if values.exists():
+                with open(values, newline="") as stream:
+                    for found in csv.DictReader(stream):
+                        status = verdicts.get(found["row"], ("not printed", ""))[0]
+                        corner = found["where"].split(",")[0]
+                        own = "yes" if corner in own_corners(config, specs[found["row"]]) else "no"
+                        rows.append([bench, found["row"], corner, found["where"], own, found["value"], found["unit"],
+                                     status])
+            for row, (status, text) in verdicts.items():
+                if status.startswith("not"):
+                    problems.append(f"{key}: row {row}, {status}: {text}")
+            finished, unfinished = finished_runs(folder / key, entry)
+            figures += [[bench, *row] for row in figure_rows(finished, corners)] if finished else []
+            count = f"{len(finished)}" + f" of {len(finished) + len(unfinished)} finished" * bool(unfinished)
+            benches.append([bench, key, done["exit"], count, done["cpu_s"], done["wall_s"], done["commit"]])
+    write_csv(HERE / "schematic_rows.csv", command,
+              ["bench", "row", "corner", "where", "own_corner", "value", "unit", "row_status"], rows)
     write_csv(HERE / "schematic_figures.csv", command,
               ["bench", "corner", "runs", "figure", "count", "mean", "sigma", "least", "greatest"], figures)
-    write_csv(HERE / "schematic_runs.csv", command, ["bench", "exit", "runs", "cpu_s", "wall_s", "commit"], benches)
+    write_csv(HERE / "schematic_runs.csv", command, ["bench", "sweep", "exit", "runs", "cpu_s", "wall_s", "commit"],
+              benches)
     for problem in problems:
         print(problem)
     return 1 if problems else 0
@@ -369,6 +373,7 @@ def main(argv):
     schematic = commands.add_parser("schematic", help="every bench with a row, every corner, on the schematic")
     schematic.add_argument("--bench", action="append", help="only this bench (repeatable)")
     schematic.add_argument("--cores", type=int, help="signoff's -j (default: the cores this process may use)")
+    schematic.add_argument("--corner", help="rerun one corner, into build/sweeps/schematic/BENCH.CORNER")
     schematic.set_defaults(action=run_schematic)
     offset = commands.add_parser("offset", help="offset at tt with many mismatch samples, extracted channel")
     offset.add_argument("--samples", type=int, default=300)
