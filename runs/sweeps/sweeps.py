@@ -286,13 +286,12 @@ def write_schematic(args):
     for bench in schematic_benches(config):
         entry = bench_entry(config, bench)
         keys = sweep_runs(record, bench)
-        if not keys and (folder / bench / "spec" / bench).is_dir():
+        if bench not in record and (folder / bench / "spec" / bench).is_dir():
             finished, unfinished = finished_runs(folder / bench, entry)
             figures += [[bench, *row] for row in figure_rows(finished, corners)] if finished else []
             benches.append([bench, bench, "stopped", f"{len(finished)} of {len(finished) + len(unfinished)} finished",
                             "", "", ""])
-            continue
-        if not keys:
+        elif not keys:
             benches.append([bench, bench, "not run", "", "", "", ""])
             continue
         for key in sorted(keys):
