@@ -36,7 +36,7 @@ schematic_rows.csv holds every row figure from signoff's spec/values.csv with si
 
 ## Results
 
-Each target was run once on this branch, on cores 2 to 4 of the build machine, on 2026-12-20 from 14:45 UTC. The sweeps ran on commits 48bad65 to 3b08cb2, which differ only in runs/sweeps/, model/scan.py and their tests. Every cell, bench and configuration that was simulated is that of c7c1b6e. The offset and schematic sweeps ran at the same time on the same three cores, so their wall times are about twice what they would be alone. CPU time is that of `signoff sim` with all its children.
+Each target was run once on this branch, on cores 2 to 4 of the build machine, on 2026-12-20 from 14:45 UTC. The sweeps ran on commits 48bad65 to 7bdaf60, which differ only in runs/sweeps/, model/scan.py and their tests. Every cell, bench and configuration that was simulated is that of c7c1b6e. The offset and schematic sweeps ran at the same time on the same three cores, so their wall times are about twice what they would be alone. CPU time is that of `signoff sim` with all its children.
 
 ### sweep-offset: offset_mismatch with 300 samples
 
