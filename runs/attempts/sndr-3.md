@@ -56,7 +56,9 @@ The larger mirror devices alone, with the landed refresh phases (sndr-3/sh_ota.s
 |---|---|
 | sndr_db at tt, mean, sigma | 47.24, 2.12 (8 samples) |
 | sndr_db at tt, mean - 3 sigma | not measured (40.89 over 8 samples) |
-| sndr_db at ff_hot | not finished when this note was written |
+| sndr_db at ff_hot, mean, sigma | 44.82, 1.85 |
+| sndr_db at ff_hot, mean - 3 sigma | 39.28 |
+| offset difference, rms at ff_hot (mV) | 1.59 |
 | noise_total_uv at tt | 853 |
 | offset difference, rms at tt (mV) | 1.70 |
 | ota_stability, DM margin at ff_hot, ss_cold | 66.1, 78.3 deg |
