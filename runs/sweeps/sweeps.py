@@ -16,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from model.scan import ScanError, low_side  # noqa: E402
 from sampler.datasheet import DatasheetError, load_config, run_figures  # noqa: E402
 
 CONFIG = "signoff/sampler.toml"
@@ -182,11 +183,11 @@ def one_value(figures, name, run):
 
 def spread(values):
     """Mean, sample sigma and mean plus and minus three sigma."""
-    if len(values) < 2:
-        raise SweepError(f"{len(values)} values; a sigma needs two or more")
-    mean = statistics.fmean(values)
-    sigma = statistics.stdev(values)
-    return {"mean": mean, "sigma": sigma, "mean_minus_3sigma": mean - 3 * sigma, "mean_plus_3sigma": mean + 3 * sigma}
+    try:
+        mean, sigma, low = low_side(values)
+    except ScanError as error:
+        raise SweepError(str(error)) from None
+    return {"mean": mean, "sigma": sigma, "mean_minus_3sigma": low, "mean_plus_3sigma": mean + 3 * sigma}
 
 
 def worst_sample(values):
