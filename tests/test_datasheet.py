@@ -88,7 +88,7 @@ def test_the_schematic_sweep_fills_its_column(project):
     assert table_row(text, "sndr").startswith("| sndr | at least 48 dB | 66.2 at ss_cold | 70.947 at tt | n/a |")
     assert table_row(text, r"Gain of amp \| at 1 kHz").startswith(r"| Gain of amp \| at 1 kHz | at least 40 dB | 42.1 at tt |")
     assert table_row(text, "model_sndr").startswith("| model_sndr | at least 48 dB | not run |")
-    assert "comes from the sweep in build/sweeps," in text
+    assert "comes from the sweep in build/sweeps (`make sweep-schematic`)," in text
     assert "not run\" wherever" not in text
 
 
@@ -436,3 +436,37 @@ def test_main_with_plots_needs_the_plotted_benches(project, capsys):
 def test_main_with_half_the_leakage_inputs_fails(project, capsys):
     assert datasheet.main(["datasheet", CONFIG, "build", "out.md", "--netlist", "controller.v"]) == 1
     assert "--liberty" in capsys.readouterr().err
+
+
+SWEEPS = Path(__file__).parent / "cases" / "datasheet" / "sweeps"
+
+
+def test_sweeps_section_takes_the_worst_corner_of_each_frequency():
+    lines = datasheet.sweeps_section(SWEEPS, (-1.5, 1.5))
+    text = "\n".join(lines)
+    assert "| sigma | 3.883 |" in text
+    assert "| mean minus 3sigma | -11.72 |" in text
+    # ff_hot is worse in SNDR at 103 cycles, tt at 919; SFDR the other way round
+    assert "| 103 | 1.006 | 38.00 | ff_hot | 45.00 | tt |" in text
+    assert "| 919 | 8.975 | 39.50 | tt | 44.00 | tt |" in text
+    assert "The row's limit is -1.5 to 1.5 mV." in text
+
+
+@pytest.mark.parametrize("name, spoil", [
+    ("offset300.csv", lambda text: text.replace("sigma,3.88288,mV\n", "")),
+    ("offset300.csv", lambda text: text.split("\n", 1)[1]),
+    ("sndr_scan.csv", lambda text: text.replace("samples", "plain")),
+    ("sndr_scan.csv", lambda text: text.replace("41.0", "nan")),
+])
+def test_a_garbled_or_incomplete_sweep_fails(tmp_path, name, spoil):
+    folder = tmp_path / "sweeps"
+    shutil.copytree(SWEEPS, folder)
+    path = folder / name
+    path.write_text(spoil(path.read_text()))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.sweeps_section(folder, (-1.5, 1.5))
+
+
+def test_a_missing_sweep_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.sweeps_section(tmp_path, (-1.5, 1.5))
