@@ -68,12 +68,22 @@ The bench prints every parameter of both channels, and:
 | agreement_mv | the model's held value of the first sample after the full-scale step, against the transistors' |
 | step_error_mv | that sample against the settled value of the channel's next sample held through the clock stop, as the settle bench defines it |
 | step_error_model_mv | the model's first sample after the step against its own steady value at that input |
-| skew_ps | delay of A less delay of B |
+| skew_ps | delay of A less delay of B, held within ±30 ps (the architecture's skew budget) by the row sampling_skew at the four corners without mismatch |
 | noise_ktc_uv, noise_hold_uv, noise_reset_uv, noise_total_uv | the noise terms, rms |
 | drift_tau_ns | time constant of the start-up drift |
 | transient_seconds, noise_seconds | ngspice's analysis time of each process |
 
+The bench also writes channels.json into its run folder, with both channels' parameters, the noise sigma and the noise seed (model/saved.py), so that the datasheet's spectrum plot and `make sweep-sndr` can rebuild the record without another transistor run.
+
+The channel-pair decks wrap the product's own sampler_core, so a slip in the clock wiring of one channel moves the model's delays. The planted fault tests/faults/phase_b_clock_pair.patch puts two inverters in channel B's clock path, and the sampling_skew row must then fail. On the tree of commit 1d6233c it read -174 ps at tt and -397 ps at ss_cold (`signoff sim signoff/sampler.toml model --corner C --samples 0` on a patched copy).
+
 Run it with `signoff sim signoff/sampler.toml model --corner tt --samples 0`. The tests are in tests/test_model.py (each function on signals with a known answer) and tests/test_model_bench.py (the whole fit on a synthetic channel pair).
+
+## Limits
+
+- The hold-settling fit needs at least five points between 10% and 0.1% of the hold's swing. The transient's largest step is 1 ns, so a hold that settles much faster than the landed one can fail the fit (it did on two samples of runs/attempts/sndr-3.md at tt). The landed channel has not failed it.
+- kT/C is taken for C1 = 0.5 pF (model/noise.py), the landed value. A design with other capacitors needs that constant changed.
+- The factor 9 on the reset noise is the square of the hold's noise gain of about 3. A charge balance on the virtual grounds, with the correlation between the reset-level read and the instant the reset noise is frozen, gives about 8.0 at tt and 7.2 at ss_cold (runs/attempts/sndr-1.md), so the estimate is about 3% high at tt.
 
 ## Results
 
