@@ -125,7 +125,8 @@ def hold_settling(time, vdiff, instant, read_delay):
     switches during it. The output, taken from its reset level, is read
     read_delay after instant as in normal operation. The time constant comes
     from the decay of its distance to the read value between 10% and 0.1%
-    of the swing, and the line through that decay, carried on to the read,
+    of the swing, up to the point where it first comes within 0.1% of the
+    read, and the line through that decay, carried on to the read,
     gives the error that is left there. Droop and any slower tail stay in
     the held value and so in the fitted transfer.
     """
@@ -140,7 +141,13 @@ def hold_settling(time, vdiff, instant, read_delay):
         raise WaveformError(f"the hold at {instant:.4g} s holds {read:.3g} V, too little to settle")
     slew = float(np.max(np.abs(np.diff(held) / np.diff(t))))
     error = np.abs(read - held) / abs(read)
-    decaying = (error < 1e-1) & (error > 1e-3)
+
+    # The first approach only: a hold that overshoots the read value and
+    # rings back (CM-to-DM coupling in some mismatch samples) is no longer
+    # an exponential after it first comes within 0.1%.
+    arrived = np.nonzero((error <= 1e-3) & (t > 0))[0]
+    first = t <= t[arrived[0]] if arrived.size else np.ones(t.size, dtype=bool)
+    decaying = (error < 1e-1) & (error > 1e-3) & first
     if decaying.sum() < 5:
         raise WaveformError(f"the hold at {instant:.4g} s has {decaying.sum()} points between 10% and 0.1% of its swing")
     slope, intercept = np.polyfit(t[decaying], np.log(error[decaying]), 1)

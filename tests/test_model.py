@@ -344,3 +344,14 @@ def test_saved_channels_refuse_missing_or_garbled_files(tmp_path):
         path.write_text(garbled)
         with pytest.raises(saved.SavedError):
             saved.read(tmp_path)
+
+
+def test_hold_settling_ignores_the_ringing_after_an_overshoot():
+    tau = 2e-9
+    time, vdiff = hold_waveform(0.38, tau, slew=1e9)
+    # a 1% overshoot that rings down with a 20 ns period after the main approach
+    late = time > 12e-9
+    vdiff = vdiff + np.where(late, 0.0038 * np.sin(2 * np.pi * (time - 12e-9) / 20e-9) * np.exp(-(time - 12e-9) / 8e-9), 0.0)
+    slew, fitted, error = extract.hold_settling(time, vdiff, 1e-9, 37e-9)
+    assert fitted == pytest.approx(tau, rel=0.05)
+    assert error < 1e-6
