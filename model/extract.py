@@ -126,7 +126,8 @@ def hold_settling(time, vdiff, instant, read_delay):
     read_delay after instant as in normal operation. The time constant comes
     from the decay of its distance to the read value between 10% and 0.1%
     of the swing, up to the point where it first comes within 0.1% of the
-    read, and the line through that decay, carried on to the read,
+    read where that leaves five points or more, and the line through that
+    decay, carried on to the read,
     gives the error that is left there. Droop and any slower tail stay in
     the held value and so in the fitted transfer.
     """
@@ -144,10 +145,13 @@ def hold_settling(time, vdiff, instant, read_delay):
 
     # The first approach only: a hold that overshoots the read value and
     # rings back (CM-to-DM coupling in some mismatch samples) is no longer
-    # an exponential after it first comes within 0.1%.
+    # an exponential after it first comes within 0.1%. A fast hold leaves
+    # too few points of the transient's 1 ns step in its first approach,
+    # and then every point between 10% and 0.1% is fitted.
+    band = (error < 1e-1) & (error > 1e-3)
     arrived = np.nonzero((error <= 1e-3) & (t > 0))[0]
     first = t <= t[arrived[0]] if arrived.size else np.ones(t.size, dtype=bool)
-    decaying = (error < 1e-1) & (error > 1e-3) & first
+    decaying = band & first if np.sum(band & first) >= 5 else band
     if decaying.sum() < 5:
         raise WaveformError(f"the hold at {instant:.4g} s has {decaying.sum()} points between 10% and 0.1% of its swing")
     slope, intercept = np.polyfit(t[decaying], np.log(error[decaying]), 1)

@@ -8,4 +8,6 @@ In that sample channel A's hold overshoots its read value by about 1.2% at 13 ns
 
 ## Fix
 
-model/extract.py fits only the first approach, up to the point where the hold first comes within 0.1% of the read value. A test with a 1% overshoot and a ringing tail checks that the time constant of the main approach comes back (tests/test_model.py). The ten ss_hot samples then all ran (`signoff sim signoff/sampler.toml model --corner ss_hot --samples 10`, before commit): sndr 33.2 dB at mean minus three sigma, model_agreement 0.090 mV.
+model/extract.py fits only the first approach, up to the point where the hold first comes within 0.1% of the read value. A test with a 1% overshoot and a ringing tail checks that the time constant of the main approach comes back (tests/test_model.py).
+
+That alone failed in the next clean-clone CI run (commit 49e0f5c) on three other samples (tt 4, ff_hot 5 and 7): their holds settle so fast that the transient's 1 ns step leaves only four points in the first approach. The fit now takes the first approach where it holds five points or more, and every point between 10% and 0.1% otherwise. Refitted offline from the transient.dat files of the CI runs on 2806272 and 49e0f5c (python3 with model.bench.channels_from and step_figures on each run folder, before commit), all 44 model runs of each fit. A denser time step in the settling hold would be the cleaner cure, at the cost of a rerun of every model transient.
