@@ -7,12 +7,13 @@ the cases of a second reading of the plan against the specification, and
 RV1 to RV10 those of the review of the first whole circuit. Each row gives
 the failing case, how bad it is, what the design does about it, and the run
 that shows the fix. Rows L1 to L5 come from drawing the channel and running
-the whole circuit on it, and rows C1 and C2 from running each block at the
-crossed corners. The last column says what that run shows today. In rows DR1
+the whole circuit on it, rows C1 and C2 from running each block at the
+crossed corners, and rows M1 to M3 from building the model and the
+datasheet. The last column says what that run shows today. In rows DR1
 to RV10 and L3, "today" means the clean-clone CI run on commit f8aad44, in
 which every block of signoff/sampler.toml was a schematic and the kit cells
-came from their extracted layouts. Rows L1, L4, L5, C1 and C2 give the later
-run that they name. The README's results table gives every row on the
+came from their extracted layouts. Rows L1, L4, L5, C1, C2 and M1 to M3 give the
+later run that they name. The README's results table gives every row on the
 extracted channel next to the schematic figures.
 
 .. list-table::
@@ -114,9 +115,13 @@ extracted channel next to the schematic figures.
        and the gating cells add more. The model had no sampling instant.
      - R at least 2 µm wide, and the sampling edge through nand2_4 and
        inv_4.
-     - The model with a sampling delay per channel and its planted fault are
-       not built yet, and stand in the pending list. sample40 prints the
-       nominal skew (sample40's skew_ps, doc/datasheet.md).
+     - The model holds a sampling delay per channel, taken from a
+       full-scale ramp through R and the real phase_gen, and the row
+       sampling_skew holds its difference within the 30 ps budget at the
+       four corners without mismatch. The planted fault
+       phase_b_clock_pair.patch (an inverter pair in channel B's clock)
+       must fail it (row M1). In the clean-clone CI run on commit 40110dd the
+       nominal skew is -8.3 to 5.0 ps, and the fault is caught.
    * - DR10
      - minor
      - Noise at 70 C. Reset-phase OTA noise enters the held value three
@@ -124,7 +129,10 @@ extracted channel next to the schematic figures.
      - The model's noise term is nine times the reset-phase output noise
        plus the hold-phase noise plus 2kT/C1, each from .noise, reported
        as an estimate.
-     - Not built yet (the model), in the pending list.
+     - The model bench runs the noise deck at every corner and sample. In
+       the clean-clone CI run on commit 40110dd the estimate is about 1.1 mV rms
+       a held value at tt, 97% of it the OTA's own (row M2), and the row
+       sndr misses (pending, three attempts recorded).
    * - DR11
      - minor
      - A speed edge near a clock edge, sampled by several flip-flops, can
@@ -403,9 +411,53 @@ extracted channel next to the schematic figures.
      - The drawn channel missed channel_settling at ff_hot_lv (0.139%) and
        fs_hot_hv (0.233%), because the output PMOS cascode xqp leaves
        saturation in hold at the fast corners with the least headroom.
-     - Not fixed. It is the headroom fault of RV2, whose rows hold_gain and
-       reset_gain stay in the pending list, and it is listed there as
-       crossed_channel_settling.
-     - make crossed (runs/crossed/README.md), outside CI, on commit 2a6fc98.
-       The whole-circuit settle of that run, on the schematic channel, met
-       its row at both corners.
+     - Fixed by the redrawn channel of row L2 (common-centroid capacitor
+       array), not by a change aimed at xqp. xqp's headroom is still the
+       cause of the low hold gain (RV2).
+     - make crossed (runs/crossed/README.md), outside CI, found the miss on
+       commit 2a6fc98. The channel bench on the redrawn channel at all
+       fifteen corners, on commit a76af8e, meets the row everywhere, at
+       worst 0.091% at ss_cold_hv and -0.083% at ff_hot_lv.
+   * - M1
+     - major
+     - The model took its sampling delays from a bench copy of the clock
+       wiring (channel_pair), so a slip in the product's own wiring of one
+       phase generator, such as a buffer pair on one branch, would never
+       reach the model, and nothing bounded the nominal skew.
+     - The two channels with their clock buffer, bias and phase generators
+       are one product cell, sampler_core, which the top level and the
+       channel-pair benches both instantiate. The row sampling_skew holds
+       the model's delay difference within ±30 ps at the four corners, and
+       the planted fault tests/faults/phase_b_clock_pair.patch puts two
+       inverters in channel B's clock.
+     - Clean-clone CI run on commit 40110dd: sampling_skew -8.3 to 5.0 ps, the
+       fault caught (the model read -174 ps at tt and -397 ps at ss_cold
+       on a patched copy, model/README.md).
+   * - M2
+     - major
+     - The model's noise estimate is about 1.1 mV rms a held value at tt
+       and 1.24 mV at ff_hot, which alone holds the SNDR near 48 dB, and
+       the channel offset difference puts a tone at fs/2. sndr reads about
+       30 dB at mean minus three sigma.
+     - Not fixed. The OTA makes 97% of the noise, three quarters of it at
+       its mirror input node. Three attempts (half the mirror gain, larger
+       capacitors, larger mirrors) reached 41.6 dB at best on the schematic
+       and none was adopted (runs/attempts/sndr-1.md to -3.md).
+     - model at every corner with 10 samples, clean-clone CI run on commit
+       40110dd: sndr 25.5 dB at ff_hot and 34.7 dB at tt, pending.
+   * - M3
+     - major
+     - On the 10 us supply ramp with en high, the first valid sample was
+       1.54% off its settled value at ff_hot and 0.27% at tt, because
+       bias_ok rose at about 1.2 V while the supply, and with it the OTA's
+       gain, still rose.
+     - A supply slew detector in bias_gen keeps bias_ok low while vdd rises
+       faster than about 0.05 V/us, and is ignored once bias_ok is high.
+       A ripple of a few mV should not trip it, because the diode node
+       follows the ripple and the diode's average current stays at its
+       leakage. That is reasoned, not simulated. wake and wake_ramp run longer to reach the later valid
+       (doc/failures/valid-before-supply-ramp-ends.md).
+     - wake and wake_ramp at every corner, clean-clone CI run on commit
+       40110dd: the first valid sample within 0.0008% after the 10 us ramp and
+       0.0004% after the 0.1 us ramp, and startup and startup_slow at all
+       fifteen crossed corners by hand (runs/crossed/README.md).

@@ -265,11 +265,18 @@ def row_kind(row, config, root):
     return "extracted" if drawn else "schematic"
 
 
+NOT_FINISHED = "sweep not finished"
+
+
 def schematic_entry(sweep, bench, row, config):
-    """A row's entry in the schematic sweep, or None where that bench or row was not run."""
+    """A row's entry in the schematic sweep, None where that bench or row was not run, or
+    NOT_FINISHED where the sweep of that bench stopped before signoff wrote its table."""
     if sweep is None or not (Path(sweep) / bench).is_dir():
         return None
-    return row_table(Path(sweep) / bench / "spec" / "table.md", config).get(row)
+    table = Path(sweep) / bench / "spec" / "table.md"
+    if not table.is_file():
+        return NOT_FINISHED
+    return row_table(table, config).get(row)
 
 
 def spec_rows(config, rows, sweep, root):
@@ -290,7 +297,9 @@ def spec_rows(config, rows, sweep, root):
         columns = {"schematic": NOT_APPLICABLE, "extracted": NOT_APPLICABLE, "model": NOT_APPLICABLE}
         columns[kind] = figure_text(entry)
         swept = schematic_entry(sweep, row["figure"].split(".")[0], row["name"], config)
-        if swept is not None:
+        if swept == NOT_FINISHED:
+            columns["schematic"] = NOT_FINISHED
+        elif swept is not None:
             columns["schematic"] = figure_text(swept)
         elif kind != "schematic":
             columns["schematic"] = NOT_RUN
@@ -643,7 +652,9 @@ def render(config_path, build_folder, root=".", schematic=None, run=None, front=
         lines += [f"The schematic column comes from the sweep in {schematic} (`make sweep-schematic`), one `signoff sim "
                   "CONFIG BENCH --schematic` a bench, and reads \"not run\" for a bench that the sweep left out. "
                   "runs/sweeps/README.md gives the commit of each bench's sweep, which may be older than the "
-                  "sign-off run. For the model's rows it holds the model fitted to the schematic channels.", ""]
+                  "sign-off run. The sweep ran every bench at all four corners, so a row that is held at fewer corners "
+                  "(power at tt) shows its worst over all four there. For the model's rows it holds the model fitted "
+                  "to the schematic channels.", ""]
     else:
         lines += ["The schematic sweep (`signoff sim CONFIG BENCH --schematic`) was not run for this datasheet, "
                   "so the schematic column reads \"not run\" wherever the sign-off run itself is not a schematic one.",

@@ -98,7 +98,13 @@ def test_a_sweep_row_that_was_not_measured_says_so(project):
     assert table_row(text, "sndr").startswith("| sndr | at least 48 dB | not measured | 70.947 at tt |")
 
 
-@pytest.mark.parametrize("table", [None, "| Row | Worst |\n|---|---|\n", "| Row | Limit | Worst | Unit | Where | Least "
+def test_a_sweep_stopped_before_its_table_says_so(project):
+    (project / "build" / "sweeps" / "tone" / "spec").mkdir(parents=True)
+    text = datasheet.render(CONFIG, "build", schematic="build/sweeps")
+    assert table_row(text, "sndr").startswith("| sndr | at least 48 dB | sweep not finished | 70.947 at tt |")
+
+
+@pytest.mark.parametrize("table", ["| Row | Worst |\n|---|---|\n", "| Row | Limit | Worst | Unit | Where | Least "
                                    "| Greatest | Status |\n|---|\n| other | at least 1 | 2 | | tt | 2 | 2 | met |\n"])
 def test_a_broken_sweep_fails(project, table):
     spec = project / "build" / "sweeps" / "tone" / "spec"

@@ -72,23 +72,9 @@ signoff words its verdict "missed on the schematic" here although the channel is
 
 ### sweep-sndr: model SNDR and SFDR against frequency
 
-No sign-off run with channels.json existed in this worktree, because the model bench writes the file only since c7c1b6e. The scan was therefore run on the small model run made to develop it: `taskset -c 2 signoff sim signoff/sampler.toml model --corner tt --samples 2 --out build/sweeps/model_try` (extracted channel, commit 48bad65, 3 runs in 4.2 CPU minutes), then `taskset -c 4 make sweep-sndr SWEEP_MODEL_RUNS=build/sweeps/model_try/spec/model`, which took 10 CPU seconds. Two samples make a poor sigma, so the mean minus three sigma below shows the method rather than a figure for the datasheet. Run the target on the next sign-off build for every corner with ten samples.
+sndr_scan.csv now comes from every model run of the clean-clone CI run on commit 40110dd (`make sweep-sndr` with build/signoff/sampler linked to that run's folder, 2026-12-20, 44 runs, about a minute of CPU). At every one of the 39 frequencies from 1.006 to 19.912 MHz the worst corner is ff_hot, with SNDR at mean minus three sigma between 25.36 and 25.48 dB and SFDR between 20.7 and 21.1 dB, so both stay missed (limits 48 and 55 dB at 9 MHz) and are flat with frequency. At 919 cycles the scan gives the sign-off's own 25.46 dB. The datasheet shows a subset of the table.
 
-| Cycles | Input (MHz) | SNDR, no mismatch (dB) | SFDR, no mismatch (dB) | SNDR, mean of 2 samples | SNDR, mean - 3 sigma | SFDR, mean of 2 samples | SFDR, mean - 3 sigma |
-|---|---|---|---|---|---|---|---|
-| 103 | 1.006 | 47.5 (missed) | 72.2 | 46.0 | 41.3 (missed) | 54.4 | 28.7 (missed) |
-| 307 | 2.998 | 47.5 (missed) | 70.1 | 46.0 | 41.4 (missed) | 54.4 | 28.7 (missed) |
-| 509 | 4.971 | 47.5 (missed) | 67.3 | 46.0 | 41.3 (missed) | 54.4 | 28.7 (missed) |
-| 719 | 7.021 | 47.5 (missed) | 69.3 | 46.0 | 41.3 (missed) | 54.4 | 28.7 (missed) |
-| 919 | 8.975 | 47.5 (missed) | 71.6 | 46.0 | 41.4 (missed) | 54.4 | 28.7 (missed) |
-| 1129 | 11.025 | 47.5 (missed) | 71.4 | 46.0 | 41.3 (missed) | 54.4 | 28.7 (missed) |
-| 1327 | 12.959 | 47.5 (missed) | 68.4 | 46.0 | 41.4 (missed) | 54.4 | 28.7 (missed) |
-| 1531 | 14.951 | 47.5 (missed) | 67.4 | 46.0 | 41.4 (missed) | 54.4 | 28.7 (missed) |
-| 1741 | 17.002 | 47.5 (missed) | 70.8 | 46.0 | 41.4 (missed) | 54.4 | 28.7 (missed) |
-| 1949 | 19.033 | 47.5 (missed) | 67.6 | 46.0 | 41.2 (missed) | 54.4 | 28.7 (missed) |
-| 2039 | 19.912 | 47.5 (missed) | 70.3 | 46.0 | 41.4 (missed) | 54.4 | 28.7 (missed) |
-
-The limits (SNDR at least 48 dB, SFDR at least 55 dB) are those of the rows at 9 MHz, and the other frequencies are compared with them for reference only. sndr_scan.csv holds all 39 frequencies. At tt the SNDR is flat to within 0.3 dB from 1 to 19.9 MHz. Without mismatch it is set by the noise of about 1.09 mV rms per held value, and with mismatch by the offset difference's tone at fs/2 (2.0 mV in sample 1), neither of which depends on the input frequency. The skew between the channels is 1 to 5 ps, whose image stays at least 70 dB below the signal even at 19.9 MHz. The SFDR without mismatch moves between 67 and 72 dB because its largest spur is a bin of the noise floor, not a harmonic. At 919 cycles every figure equals the one that the model bench printed for the same run.
+An earlier scan, on two mismatch samples at tt made to develop the code (`signoff sim signoff/sampler.toml model --corner tt --samples 2 --out build/sweeps/model_try` on commit c7c1b6e), read 41.3 dB SNDR and 28.7 dB SFDR at mean minus three sigma, equally flat. sndr_scan_schematic.csv holds the scan of the schematic sweep's model runs at tt (ten samples, 38.0 dB).
 
 ### sweep-schematic: every row's bench on the schematic
 
