@@ -57,7 +57,7 @@ The sequence after en rises, with the times of the wake bench at ss_cold in the 
 3. The controller is held in reset while en and bias_ok are not both high. After the reset is released through two flip-flops, the channels start running 100 ns later, and valid rises 400 ns after that (4 and 16 clock cycles at 40 MS/s, 2 and 8 at 20 MS/s). valid rises on a falling clock edge that hands the next track to channel A.
 4. At ss_cold the first sample within 0.1% of its settled value came 526 ns after en, and valid rose 800 ns after en, 274 ns after that sample.
 
-valid falls as soon as en falls. After a supply ramp with en high the first valid sample was within 0.0008% of its settled value at ff_hot and 0.0002% at tt on the wake bench's 10 us ramp, and within 0.0000% at ff_hot after a 0.1 us ramp. The slew detector adds about 0.4 to 1.1 us after the end of a 10 us ramp and 0.8 to 1.6 us after a 0.1 us ramp. On a ramp much slower than 10 us (1 ms) the slew stays below the detector's threshold, so valid comes about 0.5 us after the supply passes the level threshold, while the supply still rises. No bench measures the held value on such a ramp.
+valid falls as soon as en falls. After a supply ramp with en high the first valid sample was within 0.0008% of its settled value at ff_hot and 0.0002% at tt on the wake bench's 10 us ramp, and within 2.4e-05% at ff_hot after a 0.1 us ramp. The slew detector adds about 0.4 to 1.1 us after the end of a 10 us ramp and 0.8 to 1.6 us after a 0.1 us ramp. On a ramp much slower than 10 us (1 ms) the slew stays below the detector's threshold, so valid comes about 0.5 us after the supply passes the level threshold, while the supply still rises. No bench measures the held value on such a ramp.
 
 ## Input load
 
