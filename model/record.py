@@ -43,16 +43,20 @@ def noisy(record, sigma, seed):
     return record + np.random.default_rng(seed).normal(0.0, sigma, record.size)
 
 
+def clean_record(channels, cycles=CYCLES, count=COUNT, rate=RATE):
+    """The full-scale record of the channels taking turns, before noise."""
+    signal = sine(AMPLITUDE, frequency(cycles, count, rate), 0.3)
+    return interleave(channels, signal, count, rate)
+
+
 def noisy_record(channels, sigma, seed, cycles=CYCLES, count=COUNT, rate=RATE):
     """The record that figures measures for sndr_db and sfdr_db."""
-    signal = sine(AMPLITUDE, frequency(cycles, count, rate), 0.3)
-    return noisy(interleave(channels, signal, count, rate), sigma, seed)
+    return noisy(clean_record(channels, cycles, count, rate), sigma, seed)
 
 
 def figures(channels, sigma, seed, cycles=CYCLES, count=COUNT, rate=RATE):
     """SNDR and SFDR (dB) with noise, and SNDR without it."""
-    signal = sine(AMPLITUDE, frequency(cycles, count, rate), 0.3)
-    clean = interleave(channels, signal, count, rate)
+    clean = clean_record(channels, cycles, count, rate)
     sndr, sfdr = spectrum_figures(noisy(clean, sigma, seed), cycles)
     sndr_clean, sfdr_clean = spectrum_figures(clean, cycles)
     return {"sndr_db": sndr, "sfdr_db": sfdr, "sndr_noiseless_db": sndr_clean, "sfdr_noiseless_db": sfdr_clean}

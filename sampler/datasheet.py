@@ -11,6 +11,8 @@ from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
 
+from model import scan
+
 from . import leakage
 from .runlog import LogError, figures
 from .waveform import WaveformError
@@ -558,21 +560,20 @@ def sweep_number(row, name, path):
 
 def scan_worst(rows, path):
     """{cycles: (MHz, (corner, SNDR), (corner, SFDR))}, the lowest mean minus three sigma over the corners' samples."""
-    worst = {}
+    parsed, megahertz = [], {}
     for row in rows:
         if row.get("runs") != "samples":
             continue
         cycles = int(sweep_number(row, "cycles", path))
-        megahertz = sweep_number(row, "frequency_mhz", path)
-        sndr = sweep_number(row, "sndr_mean_minus_3sigma_db", path)
-        sfdr = sweep_number(row, "sfdr_mean_minus_3sigma_db", path)
-        low_sndr, low_sfdr = worst.get(cycles, (None, (None, math.inf), (None, math.inf)))[1:]
-        worst[cycles] = (megahertz,
-                         (row["corner"], sndr) if sndr < low_sndr[1] else low_sndr,
-                         (row["corner"], sfdr) if sfdr < low_sfdr[1] else low_sfdr)
-    if not worst:
-        raise DatasheetError(f"{path}: no mismatch samples, so no mean minus three sigma")
-    return worst
+        megahertz[cycles] = sweep_number(row, "frequency_mhz", path)
+        parsed.append({"runs": "samples", "corner": row["corner"], "cycles": cycles,
+                       **{name: sweep_number(row, name, path)
+                          for name in ("sndr_mean_minus_3sigma_db", "sfdr_mean_minus_3sigma_db")}})
+    try:
+        sndr, sfdr = (scan.worst_corners(parsed, figure) for figure in ("sndr", "sfdr"))
+    except scan.ScanError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    return {cycles: (megahertz[cycles], sndr[cycles], sfdr[cycles]) for cycles in sndr}
 
 
 def sweeps_section(folder, limits):
