@@ -120,7 +120,7 @@ extracted channel next to the schematic figures.
        sampling_skew holds its difference within the 30 ps budget at the
        four corners without mismatch. The planted fault
        phase_b_clock_pair.patch (an inverter pair in channel B's clock)
-       must fail it (row M1). In the clean-clone CI run on commit 40110dd the
+       must fail it (row M1). In the clean-clone CI run on commit b3fe050 the
        nominal skew is -8.3 to 5.0 ps, and the fault is caught.
    * - DR10
      - minor
@@ -130,7 +130,7 @@ extracted channel next to the schematic figures.
        plus the hold-phase noise plus 2kT/C1, each from .noise, reported
        as an estimate.
      - The model bench runs the noise deck at every corner and sample. In
-       the clean-clone CI run on commit 40110dd the estimate is about 1.1 mV rms
+       the clean-clone CI run on commit b3fe050 the estimate is about 1.1 mV rms
        a held value at tt, 97% of it the OTA's own (row M2), and the row
        sndr misses (pending, three attempts recorded).
    * - DR11
@@ -430,7 +430,7 @@ extracted channel next to the schematic figures.
        the model's delay difference within ±30 ps at the four corners, and
        the planted fault tests/faults/phase_b_clock_pair.patch puts two
        inverters in channel B's clock.
-     - Clean-clone CI run on commit 40110dd: sampling_skew -8.3 to 5.0 ps, the
+     - Clean-clone CI run on commit b3fe050: sampling_skew -8.3 to 5.0 ps, the
        fault caught (the model read -174 ps at tt and -397 ps at ss_cold
        on a patched copy, model/README.md).
    * - M2
@@ -444,7 +444,7 @@ extracted channel next to the schematic figures.
        capacitors, larger mirrors) reached 41.6 dB at best on the schematic
        and none was adopted (runs/attempts/sndr-1.md to -3.md).
      - model at every corner with 10 samples, clean-clone CI run on commit
-       40110dd: sndr 25.5 dB at ff_hot and 34.7 dB at tt, pending.
+       b3fe050: sndr 25.5 dB at ff_hot and 34.7 dB at tt, pending.
    * - M3
      - major
      - On the 10 us supply ramp with en high, the first valid sample was
@@ -458,6 +458,6 @@ extracted channel next to the schematic figures.
        leakage. That is reasoned, not simulated. wake and wake_ramp run longer to reach the later valid
        (doc/failures/valid-before-supply-ramp-ends.md).
      - wake and wake_ramp at every corner, clean-clone CI run on commit
-       40110dd: the first valid sample within 0.0008% after the 10 us ramp and
+       b3fe050: the first valid sample within 0.0008% after the 10 us ramp and
        0.0004% after the 0.1 us ramp, and startup and startup_slow at all
        fifteen crossed corners by hand (runs/crossed/README.md).

@@ -36,7 +36,7 @@ The ports are those of the top-level subcircuit biaxial_sampler.
 | Load on each output (next stage, MIM) | | 0.5 | | pF |
 | Clock edges (as simulated, through 50 Ohm) | | 0.1 | | ns |
 
-The sign-off corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, high resistors and capacitors), ss_hot (1.25 V, 70 C, high) and ff_hot (1.45 V, 70 C, low). The outputs are meant to hold at a mid-supply common mode, but at tt and the slow corners they sit lower, and the next stage must accept that. At tt the hold common mode was 550 mV, 125 mV below vdd/2, in the sample40 bench of the clean-clone CI run on commit 40110dd.
+The sign-off corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, high resistors and capacitors), ss_hot (1.25 V, 70 C, high) and ff_hot (1.45 V, 70 C, low). The outputs are meant to hold at a mid-supply common mode, but at tt and the slow corners they sit lower, and the next stage must accept that. At tt the hold common mode was 550 mV, 125 mV below vdd/2, in the sample40 bench of the clean-clone CI run on commit b3fe050.
 
 ## Modes
 
@@ -50,10 +50,10 @@ A channel samples on the falling edge of clk that ends its track. In 40 MS/s mod
 
 ## Wake-up
 
-The sequence after en rises, with the times of the wake bench at ss_cold in the clean-clone CI run on commit 40110dd:
+The sequence after en rises, with the times of the wake bench at ss_cold in the clean-clone CI run on commit b3fe050:
 
 1. en reaches the bias generator through a kit buffer, and the clock gate at the pin starts passing clk.
-2. The bias generator starts, and bias_ok rises once the core current, the headroom of the input pair and the switches, and the supply all read good. On a supply ramp with en high, bias_ok also waits until the supply has stopped rising faster than about 0.05 V/us, and for the supply level, whose threshold lay between 1175 mV (ss_cold) and 1229 mV (ff_hot) on the 1 ms ramp in the startup benches of the clean-clone CI run on commit 40110dd.
+2. The bias generator starts, and bias_ok rises once the core current, the headroom of the input pair and the switches, and the supply all read good. On a supply ramp with en high, bias_ok also waits until the supply has stopped rising faster than about 0.05 V/us, and for the supply level, whose threshold lay between 1175 mV (ss_cold) and 1229 mV (ff_hot) on the 1 ms ramp in the startup benches of the clean-clone CI run on commit b3fe050.
 3. The controller is held in reset while en and bias_ok are not both high. After the reset is released through two flip-flops, the channels start running 100 ns later, and valid rises 400 ns after that (4 and 16 clock cycles at 40 MS/s, 2 and 8 at 20 MS/s). valid rises on a falling clock edge that hands the next track to channel A.
 4. At ss_cold the first sample within 0.1% of its settled value came 526 ns after en, and valid rose 800 ns after en, 274 ns after that sample.
 
@@ -61,11 +61,11 @@ valid falls as soon as en falls. After a supply ramp with en high the first vali
 
 ## Input load
 
-The input is not a high-impedance port. Each side sees R plus S1 (2 kOhm and about 50 Ohm) to ground through every channel that holds or is idle. While the sampler runs, one channel holds or is idle while the other tracks, so at the sampling instant each side sees about 2 kOhm to ground, with the tracking channel's C1 (0.5 pF) behind R. In power-down both channels are idle and each side sees about 1 kOhm to ground. The source resistance and this load form a divider, so the held value falls short of the source voltage. With 100 Ohm per side the held value of a 0.4 V full-scale step reads 378 mV, about 5% low, in the settle bench at ss_cold of the clean-clone CI run on commit 40110dd. The source must also drive this load, about 0.2 mA into each side at full scale while the sampler runs. In power-down a source that keeps its 0.25 V common mode drives about 0.25 mA into each side through the two channels' resistors, and that current is not part of the sampler's own supply current. Both figures follow from R and are not simulated.
+The input is not a high-impedance port. Each side sees R plus S1 (2 kOhm and about 50 Ohm) to ground through every channel that holds or is idle. While the sampler runs, one channel holds or is idle while the other tracks, so at the sampling instant each side sees about 2 kOhm to ground, with the tracking channel's C1 (0.5 pF) behind R. In power-down both channels are idle and each side sees about 1 kOhm to ground. The source resistance and this load form a divider, so the held value falls short of the source voltage. With 100 Ohm per side the held value of a 0.4 V full-scale step reads 378 mV, about 5% low, in the settle bench at ss_cold of the clean-clone CI run on commit b3fe050. The source must also drive this load, about 0.2 mA into each side at full scale while the sampler runs. In power-down a source that keeps its 0.25 V common mode drives about 0.25 mA into each side through the two channels' resistors, and that current is not part of the sampler's own supply current. Both figures follow from R and are not simulated.
 
 ## Rows of the specification
 
-The figures below come from the clean-clone CI run on commit 40110dd, `signoff run signoff/sampler.toml`, and are generated by `make datasheet` (python3 -m sampler.datasheet) from the logs that it left. Each row gives the worst figure over its corners and where it lies. The extracted column holds the figures of benches that simulate the drawn channel from its extraction, with the other analog blocks as schematics. Where a bench has no drawn cell its figure is a schematic one, and the rows sndr, sfdr, model_agreement, sampling_skew are judged on the Python model, fitted to transistor runs of the extracted channels. n/a marks a column that does not apply to a row.
+The figures below come from the clean-clone CI run on commit b3fe050, `signoff run signoff/sampler.toml`, and are generated by `make datasheet` (python3 -m sampler.datasheet) from the logs that it left. Each row gives the worst figure over its corners and where it lies. The extracted column holds the figures of benches that simulate the drawn channel from its extraction, with the other analog blocks as schematics. Where a bench has no drawn cell its figure is a schematic one, and the rows sndr, sfdr, model_agreement, sampling_skew are judged on the Python model, fitted to transistor runs of the extracted channels. n/a marks a column that does not apply to a row.
 
 The schematic column comes from the sweep in build/sweeps/schematic (`make sweep-schematic`), one `signoff sim CONFIG BENCH --schematic` a bench, and reads "not run" for a bench that the sweep left out. runs/sweeps/README.md gives the commit of each bench's sweep, which may be older than the sign-off run. The sweep ran every bench at all four corners, so a row that is held at fewer corners (power at tt) shows its worst over all four there. For the model's rows it holds the model fitted to the schematic channels.
 
@@ -118,27 +118,27 @@ The controller's rows (Icarus bench and the routed block):
 
 ![model_spectrum_ff_hot.png](model_spectrum_ff_hot.png)
 
-Output spectrum of the model at ff_hot, mismatch sample 10, the sndr row's worst corner and sample (SNDR 31.06 dB), with noise, rebuilt from the fitted channels of spec/model/ff_hot_sample_10 in the clean-clone CI run on commit 40110dd.
+Output spectrum of the model at ff_hot, mismatch sample 10, the sndr row's worst corner and sample (SNDR 31.06 dB), with noise, rebuilt from the fitted channels of spec/model/ff_hot_sample_10 in the clean-clone CI run on commit b3fe050.
 
 ![sample40_tt.png](sample40_tt.png)
 
-Held outputs of both channels in the first 400 ns after valid, 40 MS/s, 9.375 MHz full-scale input, from spec/sample40/tt in the clean-clone CI run on commit 40110dd.
+Held outputs of both channels in the first 400 ns after valid, 40 MS/s, 9.375 MHz full-scale input, from spec/sample40/tt in the clean-clone CI run on commit b3fe050.
 
 ![settle_ff_hot.png](settle_ff_hot.png)
 
-Full-scale step at ff_hot, the settling row's worst corner. Above, the input and both outputs. Below, the first hold after the step against the settled held value of the same channel, with the 0.1% limits; the dot is the value that the next stage reads (0.0757%). From spec/settle/ff_hot in the clean-clone CI run on commit 40110dd.
+Full-scale step at ff_hot, the settling row's worst corner. Above, the input and both outputs. Below, the first hold after the step against the settled held value of the same channel, with the 0.1% limits; the dot is the value that the next stage reads (0.0757%). From spec/settle/ff_hot in the clean-clone CI run on commit b3fe050.
 
 ![wake_ss_cold.png](wake_ss_cold.png)
 
-Wake-up at ss_cold: en rises at 20 ns, bias_ok follows once the bias is up, the first sample within 0.1% comes 526 ns after en and valid 800 ns after it. The dots are the held values. From spec/wake/ss_cold in the clean-clone CI run on commit 40110dd.
+Wake-up at ss_cold: en rises at 20 ns, bias_ok follows once the bias is up, the first sample within 0.1% comes 526 ns after en and valid 800 ns after it. The dots are the held values. From spec/wake/ss_cold in the clean-clone CI run on commit b3fe050.
 
 ![offset_tt.png](offset_tt.png)
 
-Offset difference of the held values of channels A and B over 30 mismatch samples at tt, with their mean and mean plus and minus three sigma, from spec/offset/tt_sample_N in the clean-clone CI run on commit 40110dd.
+Offset difference of the held values of channels A and B over 30 mismatch samples at tt, with their mean and mean plus and minus three sigma, from spec/offset/tt_sample_N in the clean-clone CI run on commit b3fe050.
 
 ![sh_channel_layout.png](sh_channel_layout.png)
 
-Layout of one channel (sh_channel), drawn by layout/sh_channel.py and pictured by layout/snapshot.py from build/layout/sh_channel.gds, the layout that the clean-clone CI run on commit 40110dd extracted.
+Layout of one channel (sh_channel), drawn by layout/sh_channel.py and pictured by layout/snapshot.py from build/layout/sh_channel.gds, the layout that the clean-clone CI run on commit b3fe050 extracted.
 
 ## Flip-flop leakage in power-down
 
@@ -480,8 +480,8 @@ From `python3 -m model.bench`. Netlist: extracted sh_channel, sky130_fd_sc_hd__b
 | noise_reset_uv | 274.768 | 249.55 | 291.204 | 307.028 |
 | noise_total_uv | 1087.16 | 968.369 | 1124.54 | 1236.38 |
 | poly_noise_ratio | 1 | 1 | 1 | 1 |
-| transient_seconds | 56.3275 | 76.7196 | 68.7999 | 66.6899 |
-| noise_seconds | 4.53446 | 5.11637 | 4.72408 | 8.84487 |
+| transient_seconds | 63.9505 | 55.0305 | 52.2176 | 56.8601 |
+| noise_seconds | 3.12785 | 4.48867 | 4.55401 | 6.45459 |
 
 Mismatch samples:
 
@@ -523,8 +523,8 @@ Mismatch samples:
 | noise_reset_uv | ff_hot | 10 | 304.257 | 5.7 | 296.557 | 316.204 |
 | noise_total_uv | ff_hot | 10 | 1228.61 | 13.2 | 1209.04 | 1253.42 |
 | poly_noise_ratio | ff_hot | 10 | 0.999999 | 6.99e-07 | 0.999998 | 1 |
-| transient_seconds | ff_hot | 10 | 67.8041 | 4.85 | 61.9959 | 76.9331 |
-| noise_seconds | ff_hot | 10 | 5.09502 | 1.82 | 2.28413 | 7.86811 |
+| transient_seconds | ff_hot | 10 | 66.4516 | 10.8 | 47.7363 | 83.1887 |
+| noise_seconds | ff_hot | 10 | 4.9677 | 1.92 | 2.12707 | 7.59871 |
 | sndr_db | ss_cold | 10 | 43.5056 | 3.54 | 35.0804 | 46.4969 |
 | sfdr_db | ss_cold | 10 | 46.8026 | 5.03 | 35.3189 | 51.8868 |
 | sndr_noiseless_db | ss_cold | 10 | 45.6834 | 4.75 | 35.2725 | 50.3426 |
@@ -561,8 +561,8 @@ Mismatch samples:
 | noise_reset_uv | ss_cold | 10 | 246.186 | 8.93 | 232.555 | 263.486 |
 | noise_total_uv | ss_cold | 10 | 959.943 | 21.3 | 925.016 | 1000.42 |
 | poly_noise_ratio | ss_cold | 10 | 1 | 5.16e-07 | 0.999999 | 1 |
-| transient_seconds | ss_cold | 10 | 64.1599 | 8.62 | 47.5553 | 77.7146 |
-| noise_seconds | ss_cold | 10 | 4.58655 | 0.731 | 3.16672 | 5.62024 |
+| transient_seconds | ss_cold | 10 | 70.4294 | 7.77 | 59.3755 | 82.9155 |
+| noise_seconds | ss_cold | 10 | 4.93349 | 0.48 | 4.40728 | 5.68396 |
 | sndr_db | ss_hot | 10 | 43.0936 | 3.31 | 34.9259 | 46.3658 |
 | sfdr_db | ss_hot | 10 | 47.4449 | 5.64 | 36.8836 | 56.3856 |
 | sndr_noiseless_db | ss_hot | 10 | 46.1391 | 5.26 | 35.1673 | 52.6978 |
@@ -599,8 +599,8 @@ Mismatch samples:
 | noise_reset_uv | ss_hot | 10 | 286.481 | 11.2 | 270.39 | 308.508 |
 | noise_total_uv | ss_hot | 10 | 1112.76 | 25.6 | 1075.29 | 1163.43 |
 | poly_noise_ratio | ss_hot | 10 | 1 | 4.22e-07 | 0.999999 | 1 |
-| transient_seconds | ss_hot | 10 | 62.5734 | 8.07 | 52.0164 | 73.5699 |
-| noise_seconds | ss_hot | 10 | 3.98655 | 0.861 | 2.47385 | 5.0342 |
+| transient_seconds | ss_hot | 10 | 84.7015 | 7.04 | 73.9026 | 94.2579 |
+| noise_seconds | ss_hot | 10 | 4.52594 | 1.19 | 2.4249 | 6.22794 |
 | sndr_db | tt | 10 | 43.958 | 3.09 | 35.9083 | 46.8586 |
 | sfdr_db | tt | 10 | 48.0678 | 5.25 | 37.1348 | 56.5695 |
 | sndr_noiseless_db | tt | 10 | 47.477 | 5.09 | 36.1973 | 54.5323 |
@@ -637,7 +637,7 @@ Mismatch samples:
 | noise_reset_uv | tt | 10 | 271.389 | 7.42 | 261.349 | 286.293 |
 | noise_total_uv | tt | 10 | 1078.69 | 16.7 | 1055.08 | 1111.44 |
 | poly_noise_ratio | tt | 10 | 1 | 4.22e-07 | 0.999999 | 1 |
-| transient_seconds | tt | 10 | 56.4391 | 4.9 | 50.2485 | 64.5773 |
-| noise_seconds | tt | 10 | 4.44987 | 1.15 | 2.90136 | 6.48986 |
+| transient_seconds | tt | 10 | 59.0325 | 5.8 | 52.1422 | 70.9097 |
+| noise_seconds | tt | 10 | 4.55727 | 1.41 | 3.03509 | 7.91348 |
 
 Not run by this sign-off: channel, phases.

@@ -72,7 +72,7 @@ signoff words its verdict "missed on the schematic" here although the channel is
 
 ### sweep-sndr: model SNDR and SFDR against frequency
 
-sndr_scan.csv now comes from every model run of the clean-clone CI run on commit 40110dd (`make sweep-sndr` with build/signoff/sampler linked to that run's folder, 2026-12-20, 44 runs, about a minute of CPU). At every one of the 39 frequencies from 1.006 to 19.912 MHz the worst corner is ff_hot, with SNDR at mean minus three sigma between 25.36 and 25.48 dB and SFDR between 20.7 and 21.1 dB, so both stay missed (limits 48 and 55 dB at 9 MHz) and are flat with frequency. At 919 cycles the scan gives the sign-off's own 25.46 dB. The datasheet shows a subset of the table.
+sndr_scan.csv now comes from every model run of the clean-clone CI run on commit b3fe050 (the run on 40110dd gave the same file) (`make sweep-sndr` with build/signoff/sampler linked to that run's folder, 2026-12-20, 44 runs, about a minute of CPU). At every one of the 39 frequencies from 1.006 to 19.912 MHz the worst corner is ff_hot, with SNDR at mean minus three sigma between 25.36 and 25.48 dB and SFDR between 20.7 and 21.1 dB, so both stay missed (limits 48 and 55 dB at 9 MHz) and are flat with frequency. At 919 cycles the scan gives the sign-off's own 25.46 dB. The datasheet shows a subset of the table.
 
 An earlier scan, on two mismatch samples at tt made to develop the code (`signoff sim signoff/sampler.toml model --corner tt --samples 2 --out build/sweeps/model_try` on commit c7c1b6e), read 41.3 dB SNDR and 28.7 dB SFDR at mean minus three sigma, equally flat. sndr_scan_schematic.csv holds the scan of the schematic sweep's model runs at tt (ten samples, 38.0 dB).
 
