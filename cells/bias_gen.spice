@@ -99,10 +99,14 @@ xmsip hsn hs vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 * because its own drop adds to the threshold.
 xmssw vdds en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ptat drop, half the core current through 17 core resistors
+* ptat drop, half the core current through 15 core resistors
 * These are unit copies of xrcore, so the drop tracks nr including the
 * contact resistance. One long resistor of the same value left a 30 mV
 * temperature slope in the threshold.
+* The drop multiplies the mismatch of nr (about 2.2 mV sigma) by 8, and
+* that sets the threshold's mismatch, about 22 mV sigma. 15 units keep its
+* mean plus three sigma near 1.22 V at fast corners, below the 1.25 V
+* minimum supply, and leave the threshold flat from 0 to 70 C.
 xrst1 vdds st1 vss sky130_fd_pr__res_high_po w=1 l=13.2
 xrst2 st1 st2 vss sky130_fd_pr__res_high_po w=1 l=13.2
 xrst3 st2 st3 vss sky130_fd_pr__res_high_po w=1 l=13.2
@@ -117,16 +121,14 @@ xrst11 st10 st11 vss sky130_fd_pr__res_high_po w=1 l=13.2
 xrst12 st11 st12 vss sky130_fd_pr__res_high_po w=1 l=13.2
 xrst13 st12 st13 vss sky130_fd_pr__res_high_po w=1 l=13.2
 xrst14 st13 st14 vss sky130_fd_pr__res_high_po w=1 l=13.2
-xrst15 st14 st15 vss sky130_fd_pr__res_high_po w=1 l=13.2
-xrst16 st15 st16 vss sky130_fd_pr__res_high_po w=1 l=13.2
-xrst17 st16 sdiv vss sky130_fd_pr__res_high_po w=1 l=13.2
+xrst15 st14 sdiv vss sky130_fd_pr__res_high_po w=1 l=13.2
 
 * half replica of xmcn2 and xrcore, so half the core current at any corner
 xmsj sdiv vbn sjs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrsj1 sjs sj1 vss sky130_fd_pr__res_high_po w=1 l=13.2
 xrsj2 sj1 vss vss sky130_fd_pr__res_high_po w=1 l=13.2
 
-* hysteresis, 20 to 35 mV
+* hysteresis, about 30 mV
 * About 5% of the ptat sink, switched in while sg reads bad.
 xmsh1 sdiv vbn shm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.7 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsh2 shm sbad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -134,8 +136,7 @@ xmsh2 shm sbad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * reference, 0.87 VBE
 * The pnp is fed from vdds, not from a core mirror, so sref is already near
 * its value while vdda is too low for the core. xrsf sets about 5 uA in the
-* pnp at the threshold. The 0.87 divider brings the bandgap sum down from
-* about 1.30 V to the 1.21 V we want. It is high_po, not xhigh_po, because
+* pnp at the threshold. The divider is high_po, not xhigh_po, because
 * the kit's xhigh_po voltage coefficient turns negative at large voltages
 * and gave the whole sampler's operating point a false solution there.
 xrsf vdds sbe vss sky130_fd_pr__res_high_po w=0.35 l=45
