@@ -50,7 +50,8 @@ KLAYOUT ?= klayout
 datasheet: setup build/layout/sh_channel.gds
 	$(KLAYOUT) -zz -r layout/snapshot.py -rd gds=build/layout/sh_channel.gds -rd png=doc/sh_channel_layout.png
 	$(PYTHON) -m sampler.datasheet signoff/sampler.toml $(SIGNOFF_FOLDER) doc/datasheet.md --plots \
-		--front doc/datasheet/front.md --schematic build/sweeps/schematic --sweeps runs/sweeps --run "$(DATASHEET_RUN)" \
+		--front doc/datasheet/front.md --measured doc/datasheet/measured.toml --schematic build/sweeps/schematic \
+		--sweeps runs/sweeps --run "$(DATASHEET_RUN)" \
 		--netlist $(CONTROLLER_NETLIST) --liberty $(KIT_LIBERTY)
 
 clean:

@@ -6,9 +6,11 @@
 * The step comes 4.5 ns after the clock pin falls at 817.55 ns, clear of
 * that edge's sampling instant (about 1 ns later at tt). valid rises near
 * 0.64 us at tt and 0.75 us at ss_cold. The channel that tracks next samples
-* at 842.55 ns and every 50 ns after it. The clock stops after its fifth
-* sample, at 1042.55 ns, so that hold runs to the end.
-.param fclk=40e6 ten=20n tstep=822n tstop_clock=1045n
+* at 842.55 ns and every 50 ns after it, the other channel 25 ns later. The
+* clock stops after the other channel's sample at 1067.55 ns, so the fifth
+* hold of the step channel still sees that channel's track, as every normal
+* hold does, and then runs on for 420 ns past the time it would have ended.
+.param fclk=40e6 ten=20n tstep=822n tstop_clock=1070n
 
 * supply and pins
 Vdd vdd 0 {vdd}
@@ -36,7 +38,7 @@ Cvalid valid 0 10f
 .options klu
 
 .control
-tran 50p 1200n 0 1n
+tran 50p 1500n 0 1n
 let vouta = v(outap) - v(outan)
 let voutb = v(outbp) - v(outbn)
 let vin = v(inp) - v(inn)

@@ -281,14 +281,34 @@ def schematic_entry(sweep, bench, row, config):
     return row_table(table, config).get(row)
 
 
-def spec_rows(config, rows, sweep, root):
-    """The rows table with schematic, extracted and model columns, and the controller's rows apart."""
+def measured_words(path, config):
+    """{row name: what its bench measures}, from a TOML file of row names and sentences."""
+    try:
+        words = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    names = {row["name"] for row in config.get("spec", [])}
+    for name, text in words.items():
+        if name not in names:
+            raise DatasheetError(f"{path}: no row {name!r} in the configuration")
+        if not isinstance(text, str) or not text.strip():
+            raise DatasheetError(f"{path}: row {name!r} needs a sentence")
+    return words
+
+
+def spec_rows(config, rows, sweep, root, measured=None):
+    """The rows table with schematic, extracted and model columns, and the controller's rows apart.
+
+    measured adds, after a row's own words, what its bench measures.
+    """
     main = ["| Row | Limit | Schematic | Extracted channel | Model | Status |", "|---" * 6 + "|"]
     logic = ["| Row | Limit | Figure | Status |", "|---" * 4 + "|"]
     for row in config.get("spec", []):
         if row["name"] not in rows:
             raise DatasheetError(f"spec/table.md has no row {row['name']}")
-        entry = rows[row["name"]]
+        entry = dict(rows[row["name"]])
+        if measured and row["name"] in measured:
+            entry["about"] += " (measured as: " + measured[row["name"]].strip().rstrip(".").replace("|", r"\|") + ")"
         kind = row_kind(row, config, root)
         limit = f"{entry['limit']} {entry['unit']}".strip()
         status = entry["status"]
@@ -431,9 +451,9 @@ def plot_plan(config, build, rows, runs, run):
     plans.append(Plot(
         f"settle_{corner}.png",
         f"Full-scale step at {corner}, the settling row's worst corner. Above, the input and both outputs. Below, "
-        f"the first hold after the step against the settled held value of the same channel, with the "
-        f"0.1% limits; the dot is the value that the next stage reads ({error:.3g}%). From spec/settle/{corner} "
-        f"in {run}.",
+        f"every hold of the step channel after the step against the same hold with the clock stopped, with the "
+        f"0.1% limits; the dots are the values that the next stage reads, the worst {error:.3g}% off. From "
+        f"spec/settle/{corner} in {run}.",
         partial(plot.settle_step, spec / "settle" / corner / "settle.dat", supply[corner],
                 title=f"Full-scale step, 40 MS/s, {corner}")))
 
@@ -614,7 +634,7 @@ def sweeps_section(folder, limits):
 # Whole document
 
 def render(config_path, build_folder, root=".", schematic=None, run=None, front=None, plots=(), leakage_lines=(),
-           sweep_lines=()):
+           sweep_lines=(), measured=None):
     config = load_config(config_path, root)
     spec = Path(build_folder) / "spec"
     table = spec / "table.md"
@@ -627,7 +647,8 @@ def render(config_path, build_folder, root=".", schematic=None, run=None, front=
     netlists = {bench["name"]: bench_netlist(bench, config, root) for bench in config.get("bench", [])}
     extracted = [name for name, kind in cell_netlists(config).items() if kind == "extracted"]
     swept = schematic is not None and Path(schematic).is_dir()
-    main_rows, logic_rows = spec_rows(config, rows, schematic if swept else None, root)
+    measured = measured_words(Path(root) / measured, config) if measured else None
+    main_rows, logic_rows = spec_rows(config, rows, schematic if swept else None, root, measured)
     modelled = [row["name"] for row in config.get("spec", []) if row_kind(row, config, root) == "model"]
 
     lines = []
@@ -710,6 +731,7 @@ def arguments(argv):
     parser.add_argument("--liberty", help="folder of the kit's Liberty views of sky130_fd_sc_hd")
     parser.add_argument("--plots", action="store_true", help="draw the plots beside the datasheet")
     parser.add_argument("--sweeps", help="folder of the long sweeps' CSV files (runs/sweeps)")
+    parser.add_argument("--measured", help="TOML file of what a row's bench measures, added to the row's words")
     return parser.parse_args(argv[1:])
 
 
@@ -739,7 +761,7 @@ def main(argv):
             offset_row = next(row for row in config["spec"] if row["name"] == "offset_mismatch")
             sweep_lines = sweeps_section(options.sweeps, (offset_row["min"], offset_row["max"]))
         text = render(options.config, options.build, schematic=options.schematic, run=run, front=options.front,
-                      plots=plots, leakage_lines=lines, sweep_lines=sweep_lines)
+                      plots=plots, leakage_lines=lines, sweep_lines=sweep_lines, measured=options.measured)
         for entry in plots:
             if entry.draw is None and not (output.parent / entry.name).is_file():
                 raise DatasheetError(f"{output.parent / entry.name} is missing")

@@ -50,6 +50,15 @@ def held_at(time, vdiff, instant, end):
     return held - reset_level
 
 
+def line_at(time, value, start, stop, instant):
+    """Value at instant of the least-squares line through value from start to stop."""
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 3:
+        raise WaveformError(f"fewer than three points from {start:.4g} to {stop:.4g} s")
+    _, intercept = np.polyfit(time[window] - instant, value[window], 1)
+    return intercept
+
+
 def interleave(*channels):
     """Merge channels' (instants, values) into one record in time order.
 

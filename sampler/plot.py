@@ -9,8 +9,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import measure  # noqa: E402
-from .post import step_channel  # noqa: E402
-from .waveform import WaveformError, at, crossings, load, vector  # noqa: E402
+from .post import settle_holds  # noqa: E402
+from .waveform import WaveformError, crossings, load, vector  # noqa: E402
 
 SIZE = (6.4, 3.6)
 DPI = 100
@@ -98,16 +98,12 @@ def model_spectrum(record, cycles, rate, title, target):
 
 
 def settle_step(source, vdd, title, target):
-    """The stepping channel's output and its first hold against the settled held value."""
+    """The stepping channel's output, and every hold after the step against the same hold stretched."""
     waves = load(source)
     time = waves["time"]
-    name, instants, holds = step_channel(waves, vdd / 2)
+    name, instants, ends, held, final = settle_holds(waves, vdd)
     vout = vector(waves, f"vout{name}")
-    final = measure.held_at(time, vout, instants[-1], time[-1])
-    reset_level = at(time, vout, [instants[0] - measure.HOLD_MARGIN])[0]
     rises = crossings(time, vector(waves, f"phi2_{name}"), vdd / 2, "rise")
-    start = rises[rises > instants[0]][0]
-    end = holds[holds > instants[0]][0]
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=DPI)
     window = time > instants[0] - 60e-9
@@ -116,24 +112,28 @@ def settle_step(source, vdd, title, target):
         upper.plot(1e9 * time[window], vector(waves, f"vout{channel}")[window], color=colour, lw=0.8,
                    label=f"out{channel}p - out{channel}n")
     upper.axvline(1e9 * instants[0], color="k", lw=0.5, ls="--")
-    upper.set_xlim(1e9 * (instants[0] - 60e-9), 1e9 * (instants[-1] + 100e-9))
+    upper.set_xlim(1e9 * (instants[0] - 60e-9), 1e9 * (ends[-1] + 100e-9))
     upper.set_xlabel("time (ns)")
     upper.set_ylabel("differential (V)")
     upper.set_title(title, fontsize=9)
     upper.legend(fontsize=7, loc="lower right")
     upper.grid(alpha=0.3)
 
-    hold = (time >= start) & (time <= end)
-    error = 100 * (vout[hold] - reset_level - final) / abs(final)
-    lower.plot(1e9 * (time[hold] - start), error, color=dict(CHANNELS)[name], lw=0.8)
-    read = 1e9 * (end - measure.HOLD_MARGIN - start)
-    lower.plot([read], [100 * (measure.held_at(time, vout, instants[0], end) - final) / abs(final)], "o",
-               color="k", ms=3)
+    shades = plt.get_cmap("viridis")(np.linspace(0, 0.85, instants.size))
+    for number, (instant, end, value, shade) in enumerate(zip(instants, ends, held, shades), start=1):
+        start = rises[rises > instant][0]
+        reset_level = measure.reset_levels(time, vout, [instant])[0]
+        hold = (time >= start) & (time <= end)
+        error = 100 * (vout[hold] - reset_level - final) / abs(final)
+        lower.plot(1e9 * (time[hold] - start), error, color=shade, lw=0.8, label=f"hold {number}")
+        lower.plot([1e9 * (end - measure.HOLD_MARGIN - start)], [100 * (value - final) / abs(final)], "o",
+                   color=shade, ms=3)
     for limit in (-0.1, 0.1):
         lower.axhline(limit, color="tab:red", lw=0.6, ls="--")
-    lower.set_ylim(-1, 1)
-    lower.set_xlabel(f"time in the first hold of channel {name.upper()} after the step (ns)")
+    lower.set_ylim(-0.4, 0.4)
+    lower.set_xlabel(f"time in each hold of channel {name.upper()} after the step (ns)")
     lower.set_ylabel("held value error (%)")
+    lower.legend(fontsize=7, loc="lower right", ncol=5)
     lower.grid(alpha=0.3)
     return save(figure, target)
 

@@ -166,26 +166,53 @@ def step_channel(waves, level):
     return name, instants, holds
 
 
-def settle(waves, vdd):
-    """Full-scale step, then the clock stops in a later hold of the same channel.
+# The last hold runs on with the clock stopped for at least STRETCH past the
+# time at which a normal hold ends. Its final value is the line through the
+# last FIT_SPAN of the record, read back at that time, so that the slow droop
+# of a long hold does not count as settling.
+STRETCH = 400e-9
+FIT_SPAN = 200e-9
 
-    The channel that samples first after the step is followed for five of its
-    samples. The clock stops during the fifth one's hold, so its value at the
-    end of the record is the settled held value, free of reset memory and of
-    incomplete hold settling. The first sample is compared with it.
+
+def settle_holds(waves, vdd):
+    """Every hold of the step channel after the step, and the final value.
+
+    The channel that samples first after the step is followed for five
+    samples. The clock stops after the other channel's next sample, so the
+    fifth hold still sees that channel's track and then runs on. Each of the
+    first four holds is read where it ended, the fifth where a normal hold
+    would have ended, and the final value is the fifth hold stretched.
+    Returns the channel's name, the sampling instants, the hold ends, the
+    held values and the final value.
     """
     time = waves["time"]
     name, instants, holds = step_channel(waves, vdd / 2)
     vout = vector(waves, f"vout{name}")
-    first_end = holds[holds > instants[0]][0]
-    hold_time = first_end - instants[0]
-    first = measure.held_at(time, vout, instants[0], first_end)
-    normal = measure.held_at(time, vout, instants[-1], instants[-1] + hold_time)
-    final = measure.held_at(time, vout, instants[-1], time[-1])
+    ends = np.array([holds[holds > instant][0] for instant in instants[:-1]])
+    ends = np.append(ends, instants[-1] + ends[0] - instants[0])
+    if time[-1] < ends[-1] + STRETCH:
+        raise WaveformError(f"the stretched hold runs {1e9 * (time[-1] - ends[-1]):.0f} ns past a normal "
+                            f"hold's end, {1e9 * STRETCH:.0f} ns needed")
+    reset_level = measure.reset_levels(time, vout, instants[-1:])[0]
+    final = measure.line_at(time, vout, time[-1] - FIT_SPAN, time[-1], ends[-1] - measure.HOLD_MARGIN)
+    held = np.array([measure.held_at(time, vout, instant, end) for instant, end in zip(instants, ends)])
+    return name, instants, ends, held, final - reset_level
+
+
+def settle(waves, vdd):
+    """Full-scale step: every hold after it against the same hold stretched.
+
+    The row's figure is the worst of the five holds: the first, which also
+    carries the reset memory of the step, and the steady ones after it.
+    """
+    name, _, _, held, final = settle_holds(waves, vdd)
+    errors = [measure.relative_error_pct(value, final) for value in held]
     report({
-        "error_pct": measure.relative_error_pct(first, final),
-        "hold_error_pct": measure.relative_error_pct(normal, final),
-        "memory_error_pct": 100 * abs(first - normal) / abs(final),
+        "error_pct": max(errors),
+        "first_error_pct": errors[0],
+        "steady_error_pct": max(errors[1:]),
+        "hold_error_pct": errors[-1],
+        "memory_error_pct": 100 * abs(held[0] - held[-1]) / abs(final),
         "final_mv": 1e3 * final,
         "channel_b": float(name == "b"),
     })

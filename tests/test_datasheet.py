@@ -476,3 +476,26 @@ def test_a_garbled_or_incomplete_sweep_fails(tmp_path, name, spoil):
 def test_a_missing_sweep_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.sweeps_section(tmp_path, (-1.5, 1.5))
+
+
+# What a row's bench measures
+
+def test_measured_words_follow_the_row(project):
+    Path("measured.toml").write_text('gain = "the dc gain of amp | at 2 kHz."\n')
+    text = datasheet.render(CONFIG, "build", measured="measured.toml")
+    assert table_row(text, r"Gain of amp \| at 1 kHz (measured as: the dc gain of amp \| at 2 kHz)") == (
+        r"| Gain of amp \| at 1 kHz (measured as: the dc gain of amp \| at 2 kHz) | at least 40 dB | 42.1 at tt "
+        "| n/a | n/a | met on the schematic |")
+    assert table_row(text, "sndr").startswith("| sndr | at least 48 dB |")
+
+
+@pytest.mark.parametrize("words", ['nosuchrow = "anything"\n', 'gain = ""\n', 'gain = 3\n', 'gain = "open\n'])
+def test_measured_words_must_name_a_row_and_say_something(project, words):
+    Path("measured.toml").write_text(words)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.render(CONFIG, "build", measured="measured.toml")
+
+
+def test_missing_measured_words_fail(project):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.render(CONFIG, "build", measured="measured.toml")

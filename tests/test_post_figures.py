@@ -12,12 +12,13 @@ HOLD_START = 12.4e-9
 HOLD_END = 49.6e-9
 
 
-def channel_waves(time, delay, held, reset, tau, stop_after=None):
+def channel_waves(time, delay, held, reset, tau, stop_after=None, droop=0.0):
     """vdiff, phi1e and phi2 of one channel sampling every 50 ns from delay.
 
     The output sits at the sample's reset level in track and moves towards
-    reset + held with time constant tau once phi2 rises. With stop_after set,
-    the clock stops in that sample's hold, which then lasts to the end.
+    reset + held with time constant tau once phi2 rises, drooping by droop
+    (V/s) through the hold. With stop_after set, the clock stops in that
+    sample's hold, which then lasts to the end.
     """
     held, reset = np.asarray(held, float), np.asarray(reset, float)
     index = np.clip((time - delay) // PERIOD, 0, held.size - 1).astype(int)
@@ -31,7 +32,8 @@ def channel_waves(time, delay, held, reset, tau, stop_after=None):
     phi1e = np.where((position < TRACK) & ~before, VDD, 0.0)
     phi2 = np.where(holding & ~before, VDD, 0.0)
     moved = 1 - np.exp(-np.clip(position - HOLD_START, 0, None) / tau)
-    vdiff = reset[index] + np.where(position > HOLD_START, held[index] * moved, 0.0)
+    in_hold = np.clip(position - HOLD_START, 0, None)
+    vdiff = reset[index] + np.where(position > HOLD_START, held[index] * moved + droop * in_hold, 0.0)
     return vdiff, phi1e, phi2
 
 
@@ -40,21 +42,28 @@ def samples_at(delay, count):
 
 
 # Settling: exactly 0.05% short at the end of a normal hold
-TAU = (HOLD_END - HOLD_START - measure.HOLD_MARGIN) / np.log(2000)
+HOLD_READ = HOLD_END - HOLD_START - measure.HOLD_MARGIN
+TAU = HOLD_READ / np.log(2000)
+DROOP = -2e4
+FIRST_SHORT = 0.999
+STEADY_LONG = 1.003
 
 
-def settle_waves(first):
+def settle_waves(first, worse="first", stop=780e-9):
     """Step at 95 ns; channel `first` samples it at 112 ns, the other at 137 ns.
 
-    The first sample after the step holds 0.1% short of the rest (reset
-    memory), every normal hold ends 0.05% short (hold settling), and the
-    clock stops in the fifth sample's hold.
+    Every normal hold ends 0.05% short (hold settling) and every hold droops
+    by 20 mV/us. The first sample after the step holds 0.1% short of the
+    rest (reset memory), or with worse="steady" the third holds 0.3% long
+    instead. The clock stops after the other channel's sample at 337 ns, so
+    the fifth hold of `first`, from 312.4 ns, lasts to the end of the record.
     """
-    time = np.linspace(0, 520e-9, 52001)
-    held = [-0.8, -0.8, 0.8 * 0.999, 0.8, 0.8, 0.8, 0.8]
+    time = np.linspace(0, stop, int(round(stop / 10e-12)) + 1)
+    held = [-0.8, -0.8, 0.8, 0.8, 0.8, 0.8, 0.8]
+    held[2 if worse == "first" else 4] *= FIRST_SHORT if worse == "first" else STEADY_LONG
     reset = [0.004, -0.003, 0.006, -0.005, 0.002, 0.007, -0.004]
-    lead = channel_waves(time, 0.0, held, reset, TAU, stop_after=6)
-    lag = channel_waves(time, 25e-9, held, reset[::-1], TAU, stop_after=5)
+    lead = channel_waves(time, 0.0, held, reset, TAU, stop_after=6, droop=DROOP)
+    lag = channel_waves(time, 25e-9, held, reset[::-1], TAU, stop_after=6, droop=DROOP)
     other = "b" if first == "a" else "a"
     waves = {"time": time, "vin": np.where(time > 95e-9, 0.8, -0.8),
              "valid": np.full_like(time, VDD)}
@@ -63,25 +72,37 @@ def settle_waves(first):
     return waves
 
 
-def settle_expected():
-    short = np.exp(-(HOLD_END - HOLD_START - measure.HOLD_MARGIN) / TAU)
-    final = 0.8 * (1 - np.exp(-(520e-9 - 312.4e-9 - measure.HOLD_MARGIN) / TAU))
-    first = 0.8 * 0.999 * (1 - short)
-    normal = 0.8 * (1 - short)
-    return {"error_pct": 100 * abs(first - final) / final,
+def settle_expected(worse="first"):
+    """The figures of settle_waves, each hold read HOLD_READ after it began.
+
+    The final value is the settled hold with its droop taken back to that
+    same moment, so the droop drops out of every error.
+    """
+    short = np.exp(-HOLD_READ / TAU)
+    droop = DROOP * HOLD_READ
+    final = 0.8 + droop
+    normal = 0.8 * (1 - short) + droop
+    odd = 0.8 * (FIRST_SHORT if worse == "first" else STEADY_LONG) * (1 - short) + droop
+    first = odd if worse == "first" else normal
+    steady = normal if worse == "first" else odd
+    return {"error_pct": 100 * max(abs(first - final), abs(steady - final)) / final,
+            "first_error_pct": 100 * abs(first - final) / final,
+            "steady_error_pct": 100 * abs(steady - final) / final,
             "hold_error_pct": 100 * abs(normal - final) / final,
             "memory_error_pct": 100 * abs(first - normal) / final,
             "final_mv": 1e3 * final}
 
 
 @pytest.mark.parametrize("first", ["a", "b"])
-def test_settle_known_answer(capsys, first):
-    post.settle(settle_waves(first), VDD)
+@pytest.mark.parametrize("worse", ["first", "steady"])
+def test_settle_known_answer(capsys, first, worse):
+    post.settle(settle_waves(first, worse), VDD)
     result = figures(capsys)
-    expected = settle_expected()
-    assert expected["hold_error_pct"] == pytest.approx(0.05, rel=1e-3)
+    expected = settle_expected(worse)
+    assert 100 * 0.8 * np.exp(-HOLD_READ / TAU) / expected["final_mv"] * 1e3 == pytest.approx(0.05, rel=1e-3)
     for name, value in expected.items():
         assert result[name] == pytest.approx(value, rel=5e-3), name
+    assert result["error_pct"] == pytest.approx(0.15 if worse == "first" else 0.25, abs=0.01)
     assert result["channel_b"] == float(first == "b")
 
 
@@ -93,6 +114,23 @@ def test_settle_with_inverted_outputs(capsys):
     result = figures(capsys)
     assert result["final_mv"] == pytest.approx(-settle_expected()["final_mv"], rel=1e-3)
     assert result["error_pct"] == pytest.approx(settle_expected()["error_pct"], rel=1e-3)
+
+
+def test_settle_needs_a_stretch_of_400_ns():
+    with pytest.raises(WaveformError, match="400 ns needed"):
+        post.settle(settle_waves("a", stop=740e-9), VDD)
+
+
+def test_line_at_takes_the_line_back_to_the_instant():
+    time = np.linspace(0, 1e-6, 1001)
+    value = 0.3 - 2e4 * time + np.where(time < 0.2e-6, 0.05, 0.0)
+    assert measure.line_at(time, value, 0.5e-6, 1e-6, 0.1e-6) == pytest.approx(0.3 - 2e-3, abs=1e-9)
+
+
+def test_line_at_refuses_a_window_without_points():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(WaveformError):
+        measure.line_at(time, np.zeros_like(time), 0.42e-6, 0.48e-6, 0.0)
 
 
 def test_settle_refuses_a_record_without_the_step():
