@@ -72,9 +72,9 @@ lhn dn vhsn 1e9
 * Three bias_gen copies give the five OTAs their own 20 uA sinks; the first
 * also makes vr and vg.
 vsup vdd 0 {vdd}
-xbias1 vdd 0 vdd ib1 ib3 vr vg ok1 bias_gen
-xbias2 vdd 0 vdd ib2 ib4 vr2 vg2 ok2 bias_gen
-xbias3 vdd 0 vdd ib5 ib6 vr3 vg3 ok3 bias_gen
+xbias1 vdd 0 vdd ib1 ib3 vr vg vg1b ok1 bias_gen
+xbias2 vdd 0 vdd ib2 ib4 vr2 vg2 vg2b ok2 bias_gen
+xbias3 vdd 0 vdd ib5 ib6 vr3 vg3 vg3b ok3 bias_gen
 xib6 ib6 ib6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad={0.29*32} as={0.29*32} pd={2*32.29} ps={2*32.29}
 vdd1 vdd vddh 0
 

@@ -26,7 +26,7 @@ Cvalid valid 0 10f
 .save v(outap) v(outan) v(valid) v(clk) i(Vdd)
 + v(xdut.xcore.phi1_a) v(xdut.xcore.phi1e_a) v(xdut.xcore.phi2_a)
 + v(xdut.xcore.phi1_b) v(xdut.xcore.phi1e_b) v(xdut.xcore.phi2_b) v(xdut.xcore.s1_b)
-+ v(xdut.xcore.vr) v(xdut.xcore.vg)
++ v(xdut.xcore.vr) v(xdut.xcore.vg_a)
 
 * KLU solves the extracted kit cells' dense coupling about a fifth faster
 .options klu
@@ -44,13 +44,13 @@ let phi1e_b = v(xdut.xcore.phi1e_b)
 let phi2_b = v(xdut.xcore.phi2_b)
 let s1_b = v(xdut.xcore.s1_b)
 let vr = v(xdut.xcore.vr)
-let vg = v(xdut.xcore.vg)
+let vg_a = v(xdut.xcore.vg_a)
 let valid = v(valid)
 let clk = v(clk)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata sample20.dat vouta cma isupply phi1_a phi1e_a phi2_a phi1_b phi1e_b phi2_b s1_b vr vg valid clk
+wrdata sample20.dat vouta cma isupply phi1_a phi1e_a phi2_a phi1_b phi1e_b phi2_b s1_b vr vg_a valid clk
 rusage time
 .endc
 .end

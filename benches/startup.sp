@@ -12,19 +12,19 @@ Vbufa vdd_a vbuf_a 0
 Ven en_src 0 PULSE(0 {vdd} {ten} 100p 100p 1 2)
 Ren en_src en_in 100
 Xbuf en_in 0 0 vbuf_a vbuf_a en_a sky130_fd_sc_hd__buf_2
-Xa vdut_a 0 en_a iba ibb_a vr_a vg_a ok_a bias_gen
+Xa vdut_a 0 en_a iba ibb_a vr_a vg_a vgb_a ok_a bias_gen
 
 * case b: fast supply ramp
 Vsb vdd_b 0 PWL(0 0 {tramp0} 0 {tramp0+tfast} {vdd})
 Vdb vdd_b vdut_b 0
 Renb vdd_b en_b 1k
-Xb vdut_b 0 en_b ibb iba_b vr_b vg_b ok_b bias_gen
+Xb vdut_b 0 en_b ibb iba_b vr_b vg_b vgb_b ok_b bias_gen
 
 * case c: slow supply ramp
 Vsc vdd_c 0 PWL(0 0 {tramp0} 0 {tramp0+tslow} {vdd})
 Vdc vdd_c vdut_c 0
 Renc vdd_c en_c 1k
-Xc vdut_c 0 en_c ibc iba_c vr_c vg_c ok_c bias_gen
+Xc vdut_c 0 en_c ibc iba_c vr_c vg_c vgb_c ok_c bias_gen
 
 * channel ib pins: diode-connected pmos at each sink
 .subckt ib_load vdd ib
@@ -61,7 +61,7 @@ Rck1b ck1bs ck1b 200
 Rck2 ck2s ck2 200
 Rck2b ck2bs ck2b 200
 Xra1 vr_a vg_a ck1 ck1b ref_load
-Xra2 vr_a vg_a ck2 ck2b ref_load
+Xra2 vr_a vgb_a ck2 ck2b ref_load
 
 Cok_a ok_a 0 5f
 Cok_b ok_b 0 5f

@@ -5,7 +5,7 @@
 Vs vdd_s 0 PWL(0 0 {tramp0} 0 {tramp0+tslow} {vdd})
 Vd vdd_s vdut 0
 Ren vdd_s en 1k
-Xdut vdut 0 en iba ibb vr vg ok bias_gen
+Xdut vdut 0 en iba ibb vr vg_a vg_b ok bias_gen
 
 .subckt ib_load vdd ib
 Xd ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

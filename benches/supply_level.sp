@@ -10,7 +10,7 @@
 
 Vs vdd_s 0 PWL(0 0 {tramp0} 0 {tramp0+tslow} {vdd} {tramp0+tslow+tflat} {vdd} {ttop} {vtop} {tlow} {vlow})
 Ren vdd_s en 1k
-Xdut vdd_s 0 en ib_a ib_b vr vg ok bias_gen
+Xdut vdd_s 0 en ib_a ib_b vr vg_a vg_b ok bias_gen
 
 * loads as in sampler_core: the channels' bias diodes and the wiring
 Xda ib_a ib_a vdd_s vdd_s sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad={0.29*24} as={0.29*24} pd={2*24.29} ps={2*24.29}
@@ -18,7 +18,8 @@ Xdb ib_b ib_b vdd_s vdd_s sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad={0.29*24} as={
 Cw_ib_a ib_a 0 20f
 Cw_ib_b ib_b 0 20f
 Cw_vr vr 0 40f
-Cw_vg vg 0 40f
+Cw_vg_a vg_a 0 40f
+Cw_vg_b vg_b 0 40f
 Cw_ok ok 0 10f
 
 .save v(vdd_s) v(ok)

@@ -12,13 +12,14 @@ vr_loop: loop gain of the Vr buffer with the channels' switched C1 load
 * with both in hold.
 
 .subckt vr_probe vdd inj vro phi1_a phi2_a phi1_b phi2_b
-xbias vdd 0 vdd iba ibb vro fb vg ok bias_gen_core
+xbias vdd 0 vdd iba ibb vro fb vg_a vg_b ok bias_gen_core
 lfb vro fb 1e9
 cfb inj fb 1
 
 * top-level wiring of the reference and bias nets
 cwvr vro 0 40f
-cwvg vg 0 40f
+cwvg_a vg_a 0 40f
+cwvg_b vg_b 0 40f
 cwiba iba 0 20f
 cwibb ibb 0 20f
 cwok ok 0 10f
@@ -32,8 +33,8 @@ cwinp inp 0 30f
 cwinn inn 0 30f
 
 * channels
-xcha vdd 0 inp inn outap outan vro vg iba phi1_a phi1_a phi2_a phi2_a vdd sh_channel
-xchb vdd 0 inp inn outbp outbn vro vg ibb phi1_b phi1_b phi2_b phi2_b vdd sh_channel
+xcha vdd 0 inp inn outap outan vro vg_a iba phi1_a phi1_a phi2_a phi2_a vdd sh_channel
+xchb vdd 0 inp inn outbp outbn vro vg_b ibb phi1_b phi1_b phi2_b phi2_b vdd sh_channel
 xload outap outan outbp outbn 0 next_stage
 .ends vr_probe
 

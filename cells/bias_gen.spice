@@ -1,12 +1,12 @@
-* bias_gen: constant-gm bias, start-up, power-down, bias_ok, references vr and vg
+* bias_gen: constant-gm bias, start-up, power-down, bias_ok, references vr, vg_a and vg_b
 
-.subckt bias_gen vdd vss en ib_a ib_b vr vg bias_ok
-xcore vdd vss en ib_a ib_b vr vr vg bias_ok bias_gen_core
+.subckt bias_gen vdd vss en ib_a ib_b vr vg_a vg_b bias_ok
+xcore vdd vss en ib_a ib_b vr vr vg_a vg_b bias_ok bias_gen_core
 .ends bias_gen
 
 * The Vr buffer senses its output on its own pin (vr_sense), so that a bench
 * can break the buffer's loop there.
-.subckt bias_gen_core vdd vss en ib_a ib_b vr vr_sense vg bias_ok
+.subckt bias_gen_core vdd vss en ib_a ib_b vr vr_sense vg_a vg_b bias_ok
 
 * enable buffers
 xmen1n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -17,7 +17,7 @@ xmen2p en_i en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 * switched analog supply
 * Every analog pmos sits on vdda, so power-down leaves only this hvt header
 * across the supply and every analog node can go to vss.
-xmhdr vdda en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmhdr vdda en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=46 l=0.15 ad=13.34 as=13.34 pd=92.58 ps=92.58
 xmhdrpd vdda en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * beta-multiplier core, 10 uA a branch
@@ -230,11 +230,17 @@ xmb1p ok2 ok1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xmb2n bias_ok ok2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmb2p bias_ok ok2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-* vg ladder
-xrl2 vdda vg vss sky130_fd_pr__res_high_po w=1 l=147.7
-xrl1 vg vss vss sky130_fd_pr__res_high_po w=1 l=33.6
-xmvgpd vg en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* vg ladders, one a channel
+* Each channel's CMFB follows its Vg through the hold, so a shared Vg
+* carried the kick of one channel's track start into the other's hold.
+xrl2a vdda vg_a vss sky130_fd_pr__res_high_po w=1 l=147.7
+xrl1a vg_a vss vss sky130_fd_pr__res_high_po w=1 l=33.6
+xmvgpda vg_a en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcvga vg_a vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrl2b vdda vg_b vss sky130_fd_pr__res_high_po w=1 l=147.7
+xrl1b vg_b vss vss sky130_fd_pr__res_high_po w=1 l=33.6
+xmvgpdb vg_b en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcvgb vg_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * vr reference: a small share of vdd plus a larger share of an nmos gate drop
 * The gate drop is high where the supply corner is low (ss) and low where it
@@ -297,7 +303,8 @@ cw13 en_b vss 5f
 cw14 en_i vss 5f
 cw15 bias_ok vss 10f
 cw16 vr vss 50f
-cw17 vg vss 50f
+cw17 vg_a vss 50f
+cw34 vg_b vss 50f
 cw18 ib_a vss 30f
 cw19 ib_b vss 30f
 

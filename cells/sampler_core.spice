@@ -11,11 +11,12 @@ Xclkbuf clk_gated vss vss vdd vdd clk_int sky130_fd_sc_hd__clkbuf_4
 Cw_clk_int clk_int vss 40f
 
 * bias and references
-Xbias vdd vss bias_en ib_a ib_b vr vg bias_ok bias_gen
+Xbias vdd vss bias_en ib_a ib_b vr vg_a vg_b bias_ok bias_gen
 Cw_ib_a ib_a vss 20f
 Cw_ib_b ib_b vss 20f
 Cw_vr vr vss 40f
-Cw_vg vg vss 40f
+Cw_vg_a vg_a vss 40f
+Cw_vg_b vg_b vss 40f
 Cw_bias_ok bias_ok vss 10f
 
 * phase generators
@@ -31,8 +32,8 @@ Cw_phi2_b phi2_b vss 20f
 Cw_s1_b s1_b vss 10f
 
 * channels
-Xch_a vdd vss inp inn outap outan vr vg ib_a phi1_a phi1e_a phi2_a s1_a run_a sh_channel
-Xch_b vdd vss inp inn outbp outbn vr vg ib_b phi1_b phi1e_b phi2_b s1_b run_b sh_channel
+Xch_a vdd vss inp inn outap outan vr vg_a ib_a phi1_a phi1e_a phi2_a s1_a run_a sh_channel
+Xch_b vdd vss inp inn outbp outbn vr vg_b ib_b phi1_b phi1e_b phi2_b s1_b run_b sh_channel
 Cw_inp inp vss 30f
 Cw_inn inn vss 30f
 .ends sampler_core

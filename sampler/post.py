@@ -118,7 +118,8 @@ def sample40(waves, vdd):
         "hold_cm_b_mv": 1e3 * cm_b,
         "hold_cm_error_mv": 1e3 * max(abs(cm_a - vdd / 2), abs(cm_b - vdd / 2)),
         "vr_mv": 1e3 * mean_between(time, vector(waves, "vr"), start, stop),
-        "vg_mv": 1e3 * mean_between(time, vector(waves, "vg"), start, stop),
+        "vg_a_mv": 1e3 * mean_between(time, vector(waves, "vg_a"), start, stop),
+        "vg_b_mv": 1e3 * mean_between(time, vector(waves, "vg_b"), start, stop),
     })
 
 
@@ -139,7 +140,7 @@ def sample20(waves, vdd):
         "hold_cm_a_mv": 1e3 * cm_a,
         "hold_cm_error_mv": 1e3 * abs(cm_a - vdd / 2),
         "vr_mv": 1e3 * mean_between(time, vector(waves, "vr"), start, stop),
-        "vg_mv": 1e3 * mean_between(time, vector(waves, "vg"), start, stop),
+        "vg_a_mv": 1e3 * mean_between(time, vector(waves, "vg_a"), start, stop),
     })
 
 

@@ -200,7 +200,7 @@ def interleaved_tone(time, valid_at, mismatch):
             "vouta": a[0], "phi1e_a": a[1], "phi2_a": a[2], "phi1_a": a[1],
             "voutb": b[0], "phi1e_b": b[1], "phi2_b": b[2], "phi1_b": b[1],
             "isupply": 1e-3 * flat, "cma": 0.6 * flat, "cmb": 0.61 * flat,
-            "vr": 0.33 * flat, "vg": 0.25 * flat}
+            "vr": 0.33 * flat, "vg_a": 0.25 * flat, "vg_b": 0.25 * flat}
 
 
 @pytest.mark.parametrize("valid_at, first_is_a", [(290e-9, 1.0), (320e-9, 0.0)])

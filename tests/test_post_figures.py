@@ -363,7 +363,7 @@ def interleaved(time, valid_at, cm_a, cm_b):
             "vouta": a[0], "phi1e_a": a[1], "phi2_a": a[2], "phi1_a": a[1],
             "voutb": b[0], "phi1e_b": b[1], "phi2_b": b[2], "phi1_b": b[1],
             "isupply": 2e-3 * flat, "cma": cm_a * flat, "cmb": cm_b * flat,
-            "vr": 0.33 * flat, "vg": 0.25 * flat}
+            "vr": 0.33 * flat, "vg_a": 0.25 * flat, "vg_b": 0.26 * flat}
 
 
 @pytest.mark.parametrize("cm_a, cm_b, worst", [
@@ -381,7 +381,8 @@ def test_sample40_hold_cm_error_is_the_worse_channel(capsys, cm_a, cm_b, worst):
     assert result["hold_cm_error_mv"] == pytest.approx(worst, abs=1e-6)
     assert result["power_mw"] == pytest.approx(2.7, rel=1e-6)
     assert result["vr_mv"] == pytest.approx(330.0, rel=1e-6)
-    assert result["vg_mv"] == pytest.approx(250.0, rel=1e-6)
+    assert result["vg_a_mv"] == pytest.approx(250.0, rel=1e-6)
+    assert result["vg_b_mv"] == pytest.approx(260.0, rel=1e-6)
 
 
 def test_sample40_refuses_a_missing_common_mode():
@@ -408,7 +409,7 @@ def single_channel(time, cm_a, pulse=None):
     waves = {"time": time, "clk": np.where(np.mod(time + 13.5e-9, PERIOD) < 25e-9, VDD, 0.0),
              "valid": np.where(time > 300e-9, VDD, 0.0),
              "vouta": a[0], "phi1e_a": a[1], "phi2_a": a[2], "phi1_a": a[1],
-             "isupply": 1.5e-3 * flat, "cma": cm_a * flat, "vr": 0.33 * flat, "vg": 0.25 * flat}
+             "isupply": 1.5e-3 * flat, "cma": cm_a * flat, "vr": 0.33 * flat, "vg_a": 0.25 * flat}
     for name, level in IDLE_GATES.items():
         waves[name] = level * flat
     if pulse:
@@ -434,6 +435,7 @@ def test_sample20_hold_cm_error_is_a_distance(capsys, cm_a):
     result = figures(capsys)
     assert result["hold_cm_a_mv"] == pytest.approx(1e3 * cm_a, abs=1e-6)
     assert result["hold_cm_error_mv"] == pytest.approx(75.0, abs=1e-6)
+    assert result["vg_a_mv"] == pytest.approx(250.0, rel=1e-6)
 
 
 def test_sample20_refuses_a_missing_idle_gate():

@@ -13,7 +13,7 @@
 
 * supply and bias
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd ib_h ib_r vr vg bias_ok bias_gen
+Xbias vdd 0 vdd ib_h ib_r vr vg vg_r bias_ok bias_gen
 
 * channel in hold
 Vhp hsp 0 dc {vincm} ac 1
@@ -33,7 +33,7 @@ Vrp rsp 0 dc {vincm} ac 1
 Vrn rsn 0 {vincm}
 Rrp rsp rinp 100
 Rrn rsn rinn 100
-Xreset vdd 0 rinp rinn routp routn vr vg ib_r vdd vdd 0 0 vdd rvgp rvgn rcms sh_channel_open
+Xreset vdd 0 rinp rinn routp routn vr vg_r ib_r vdd vdd 0 0 vdd rvgp rvgn rcms sh_channel_open
 Lrcp rcms rvgp 1e9
 Lrcn rcms rvgn 1e9
 

@@ -1,6 +1,6 @@
 * supply_terms: the supply detector's terms in a dc supply sweep, en high
 Vdd vdd 0 {vdd}
-Xb vdd 0 vdd iba ibb vr vg ok bias_gen
+Xb vdd 0 vdd iba ibb vr vg vg_b ok bias_gen
 Xla iba iba vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xlb ibb ibb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 .control

@@ -1,6 +1,6 @@
 * supply_threshold: bias_gen's rising bias_ok threshold in a dc supply sweep, en high
 Vdd vdd 0 {vdd}
-Xb vdd 0 vdd iba ibb vr vg ok bias_gen
+Xb vdd 0 vdd iba ibb vr vg vg_b ok bias_gen
 Xla iba iba vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xlb ibb ibb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .control

@@ -15,7 +15,7 @@ The held value is the output difference at the end of hold minus the one at the 
 | vdd, vss | supply |
 | inp, inn | shared differential input, through R to vx |
 | outp, outn | held outputs, each loaded by 0.5 pF of MIM |
-| vr, vg | shared references, cut by series switches and grounded on the channel side when idle |
+| vr, vg | references (vr shared by both channels, vg the channel's own), cut by series switches and grounded on the channel side when idle |
 | ib | bias input; bias_gen sinks 20 uA out of it into a PMOS diode |
 | phi1, phi1e, phi2, s1 | track and reset, early track (sampling edge), hold, S1 gate |
 | run | high runs the channel |
@@ -42,7 +42,7 @@ The figures of every bench at every corner are in doc/datasheet.md, generated fr
 
 ## bias_gen
 
-bias_gen is a beta-multiplier (constant-gm) core of 10 uA a branch, with cascoded NMOS sinks that take 20 uA each out of the channels' ib pins. The core runs on a local rail (vdda) behind one hvt header, so power-down opens the header, pulls vdda and every analog node to vss, and leaves only the header's and the logic's leakage. A static start-up injector pulls vbp down while the current detector says the core is off, and it is off once the core runs. Vr comes from a two-stage Miller buffer and Vg from a decoupled ladder. The cell itself is bias_gen_core, whose Vr buffer senses its output on a pin of its own (vr_sense), and bias_gen ties that pin to vr. The vr_loop bench breaks the buffer's loop there.
+bias_gen is a beta-multiplier (constant-gm) core of 10 uA a branch, with cascoded NMOS sinks that take 20 uA each out of the channels' ib pins. The core runs on a local rail (vdda) behind one hvt header, so power-down opens the header, pulls vdda and every analog node to vss, and leaves only the header's and the logic's leakage. A static start-up injector pulls vbp down while the current detector says the core is off, and it is off once the core runs. Vr comes from a two-stage Miller buffer, and each channel's Vg from a decoupled ladder of its own. The cell itself is bias_gen_core, whose Vr buffer senses its output on a pin of its own (vr_sense), and bias_gen ties that pin to vr. The vr_loop bench breaks the buffer's loop there.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -50,7 +50,7 @@ bias_gen is a beta-multiplier (constant-gm) core of 10 uA a branch, with cascode
 | en | input | vdd-level logic from a kit buffer, low is power-down |
 | ib_a, ib_b | output | Sink 20 uA at tt out of a channel's diode-connected PMOS; high impedance in power-down |
 | vr | output | About 0.33 V from a buffer, 8 pF of MIM on the pin |
-| vg | output | 0.185 vdd from a 60 kohm ladder, 1.8 pF of MIM on the pin |
+| vg_a, vg_b | output | 0.185 vdd for channels A and B, each from its own 60 kohm ladder with 1.8 pF of MIM on the pin |
 | bias_ok | output | Rail-to-rail logic, high when the bias is up and the supply is usable, low in power-down |
 
 ### Operation
@@ -66,7 +66,7 @@ bias_ok is the AND of five detectors, through a Schmitt trigger and a buffer:
 | Current | A copy of the core's NMOS current (5 uA) beats a resistor from vdd, about half the final current | keeps bias_ok low before the core runs |
 | Diode pair | vdd exceeds one PMOS diode drop plus one NMOS gate drop | headroom of the input pair |
 | Switch replica | An lvt NMOS with its source on vr and its gate on vdda passes 1 uA, about 0.2 V of overdrive | headroom of the channel switches, and Vr settled after en |
-| Supply | vdd minus a PTAT drop (8.5 times the core's drop across its resistor) exceeds 0.87 of a pnp's VBE | sets the threshold at every corner |
+| Supply | vdd minus a PTAT drop (7.5 times the core's drop across its resistor) exceeds 0.87 of a pnp's VBE | sets the threshold at every corner |
 | Supply slew | vdd rises slower than about 0.05 V/us (ignored once bias_ok is high) | holds valid back until a supply ramp has ended |
 
 The held value moves with the supply, because the OTA's hold gain rises with headroom, so bias_ok must wait until the supply is close to its working range and not only until the bias can run. The supply detector compares two nodes on vdds, a copy of vdd behind a small PMOS switch (vdd rather than vdda, because the header's drop differs by up to 70 mV between corners). sdiv is vdds less a PTAT drop: half the core current, taken by a half replica of n2 and its resistor, flows through 17 unit copies of the core resistor, so the drop is 8.5 times nr (the core's drop across its resistor) at any resistor corner. sref is 0.87 of the VBE of a pnp_05v5_W0p68L0p68, fed from vdds through a resistor. The threshold is then 0.87 (VBE + 9.8 nr), a bandgap sum, and it moves only with the spread of nr itself, about 8% between ss and ff. It lies between 1175 and 1242 mV on the 1 ms and 10 us ramps at the locked corners and at the crossed corners of runs/crossed (table below and doc/failures/bias-ok-crossed-passives.md). The resistor copies must stay units, because one long resistor of the same value has a smaller share of contact resistance and leaves a 30 mV temperature slope. A small extra sink on sdiv is on while the comparator reads low, which gives 20 to 35 mV of hysteresis. sref drives the diode side of the comparator and sdiv the output side, so a "good" reading needs sdiv's device to pull the output down against the mirror. A second stage and two inverters make the output rail to rail.
