@@ -182,9 +182,15 @@ xmsc2pd sc2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * source. After a ramp the diode current dies away as 1/t, which takes about
 * 0.7 us. Once bias_ok is high the bias_ok logic ignores rg, so supply
 * ripple in operation can never drop bias_ok.
+* A supply collapse used to leave the capacitor charged to rd's junction
+* clamp, about 0.5 V, so the next ramp held rd below its diode's threshold
+* and the detector read good until vdd neared 1.2 V. The lvt clamp xmrc
+* empties it within the collapse, and the lvt diode pair reads a ramp from
+* well below 1 V.
 xcr vdd rd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xmrd rd rd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrm rg rd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrd rd rd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrm rg rd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrc vss vss rd vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmrr rg vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrdpd rd en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrgpd rg en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
