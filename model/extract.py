@@ -1,7 +1,7 @@
 """Channel parameters from the model bench's transient."""
 
 import numpy as np
-from scipy.optimize import brentq, curve_fit
+from scipy.optimize import brentq, minimize_scalar
 
 from sampler import measure
 from sampler.waveform import WaveformError, at, crossings, vector
@@ -33,33 +33,42 @@ def pick(taken, slots):
     return {key: value[index] for key, value in taken.items() if key != "falls"}
 
 
+# The drift's time constant is searched over this range, first on a grid
+# and then between the grid points beside the best one.
+DRIFT_TAU_RANGE = (5e-9, 1e-6)
+DRIFT_TAU_GRID = 60
+
+
 def startup_drift(instants, values):
     """Time constant (s) of the held value's drift at zero input after start-up.
 
     values holds each channel's held values at zero input, keyed by channel,
     with their sampling instants in instants. Each channel settles to its
     own value with its own size of drift, and both share one time constant.
+    For each time constant the finals and sizes follow by linear least
+    squares, so only the time constant is searched.
     """
     names = sorted(values)
     if any(len(values[name]) < 3 for name in names) or sum(len(values[name]) for name in names) < 2 * len(names) + 2:
         raise WaveformError("too few start-up samples to fit the drift")
     time = np.concatenate([instants[name] for name in names])
     held = np.concatenate([values[name] for name in names])
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(held)):
+        raise WaveformError("the start-up samples are not finite")
     owner = np.concatenate([np.full(len(values[name]), index) for index, name in enumerate(names)])
-    start = time.min()
+    own = np.stack([owner == index for index in range(len(names))], axis=1).astype(float)
+    elapsed = time - time.min()
 
-    def drift(_, *parameters):
-        finals, sizes, tau = np.array(parameters[:len(names)]), np.array(parameters[len(names):-1]), parameters[-1]
-        return finals[owner] + sizes[owner] * np.exp(-(time - start) / tau)
+    def misfit(log_tau):
+        columns = np.hstack([own, own * np.exp(-elapsed / np.exp(log_tau))[:, None]])
+        solution, *_ = np.linalg.lstsq(columns, held, rcond=None)
+        return float(np.sum((columns @ solution - held) ** 2))
 
-    last = [values[name][-1] for name in names]
-    first = [values[name][0] - values[name][-1] for name in names]
-    try:
-        solution, _ = curve_fit(drift, time, held, p0=[*last, *first, 50e-9],
-                                bounds=([-1] * 2 * len(names) + [5e-9], [1] * 2 * len(names) + [1e-6]))
-    except (RuntimeError, ValueError) as error:
-        raise WaveformError(f"the start-up drift does not fit: {error}") from None
-    return float(solution[-1])
+    grid = np.linspace(*np.log(DRIFT_TAU_RANGE), DRIFT_TAU_GRID)
+    best = int(np.argmin([misfit(log_tau) for log_tau in grid]))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    found = minimize_scalar(misfit, bounds=(low, high), method="bounded", options={"xatol": 1e-5})
+    return float(np.exp(found.x))
 
 
 def static_fit(x, x_end, held, previous, feedthrough, hold_error, drift=None):

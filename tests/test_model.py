@@ -216,6 +216,28 @@ def test_startup_drift_finds_the_shared_time_constant():
                               {"a": values["a"][:2], "b": values["b"][:2]})
 
 
+@pytest.mark.parametrize("tau", [8e-9, 11e-9, 300e-9])
+def test_startup_drift_fits_a_large_first_step_and_a_short_record(tau):
+    # three and four samples, the first 35 mV off, as a mismatch sample at ss_cold gave
+    instants = {"a": np.array([95.3, 145.3, 195.3]) * 1e-9, "b": np.array([70.1, 120.1, 170.1, 220.1]) * 1e-9}
+    values = {"a": 0.0086 + 0.0356 * np.exp(-(instants["a"] - 70.1e-9) / tau) * np.exp(25.2e-9 / tau),
+              "b": 0.0068 + 0.0437 * np.exp(-(instants["b"] - 70.1e-9) / tau)}
+    assert extract.startup_drift(instants, values) == pytest.approx(tau, rel=1e-3)
+
+
+def test_startup_drift_without_drift_stays_in_its_range():
+    instants = {"a": np.arange(4) * 50e-9 + 25e-9, "b": np.arange(4) * 50e-9}
+    values = {"a": np.full(4, 0.0125), "b": np.full(4, 0.0131)}
+    assert extract.DRIFT_TAU_RANGE[0] <= extract.startup_drift(instants, values) <= extract.DRIFT_TAU_RANGE[1]
+
+
+def test_startup_drift_refuses_values_that_are_not_finite():
+    instants = {"a": np.arange(4) * 50e-9, "b": np.arange(4) * 50e-9}
+    values = {"a": np.array([0.01, np.nan, 0.01, 0.01]), "b": np.full(4, 0.01)}
+    with pytest.raises(WaveformError):
+        extract.startup_drift(instants, values)
+
+
 def test_static_fit_takes_out_the_startup_drift():
     truth = channel(offset=0.012, gain=0.92, third=-0.03, memory=-1e-4)
     x = np.array([0.4, 0.4, 0.13, -0.4, -0.4, -0.13, 0.27, 0.27, -0.27])
