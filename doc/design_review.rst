@@ -8,11 +8,12 @@ RV1 to RV10 those of the review of the first whole circuit. Each row gives
 the failing case, how bad it is, what the design does about it, and the run
 that shows the fix. Rows L1 to L5 come from drawing the channel and running
 the whole circuit on it, rows C1 and C2 from running each block at the
-crossed corners, and rows M1 to M3 from building the model and the
-datasheet. The last column says what that run shows today. In rows DR1
+crossed corners, rows M1 to M3 from building the model and the
+datasheet, and rows C3 and C4 from mismatch on a slow supply ramp and
+from holds that see the other channel's track. The last column says what that run shows today. In rows DR1
 to RV10 and L3, "today" means the clean-clone CI run on commit f8aad44, in
 which every block of signoff/sampler.toml was a schematic and the kit cells
-came from their extracted layouts. Rows L1, L4, L5, C1, C2 and M1 to M3 give the
+came from their extracted layouts. Rows L1, L4, L5, C1 to C4 and M1 to M3 give the
 later run that they name. The README's results table gives every row on the
 extracted channel next to the schematic figures.
 
@@ -461,3 +462,15 @@ extracted channel next to the schematic figures.
        b3fe050: the first valid sample within 0.0008% after the 10 us ramp and
        0.0004% after the 0.1 us ramp, and startup and startup_slow at all
        fifteen crossed corners by hand (runs/crossed/README.md).
+   * - C3
+     - critical
+     - bias_ok never rose in 4 of 20 samples on a 1 ms ramp to 1.25 V at
+       ff and 70 C.
+     - A 15-unit PTAT drop (doc/failures/bias-ok-level-mismatch.md).
+     - supply_level on 26114c7 reads 1218 mV at three sigma (ff, 0 and 70 C).
+   * - C4
+     - major
+     - At ff_hot the other channel's track kicked the shared Vg, moving every
+       hold 0.120%.
+     - One Vg ladder per channel (doc/failures/shared-vg-hold-settling.md).
+     - settle on 26114c7, every hold after the step, reads 0.037% at ff_hot.

@@ -69,13 +69,15 @@ bias_ok is the AND of five detectors, through a Schmitt trigger and a buffer:
 | Supply | vdd minus a PTAT drop (7.5 times the core's drop across its resistor) exceeds 0.87 of a pnp's VBE | sets the threshold at every corner |
 | Supply slew | vdd rises slower than about 0.05 V/us (ignored once bias_ok is high) | holds valid back until a supply ramp has ended |
 
-The held value moves with the supply, because the OTA's hold gain rises with headroom, so bias_ok must wait until the supply is close to its working range and not only until the bias can run. The supply detector compares two nodes on vdds, a copy of vdd behind a small PMOS switch (vdd rather than vdda, because the header's drop differs by up to 70 mV between corners). sdiv is vdds less a PTAT drop: half the core current, taken by a half replica of n2 and its resistor, flows through 17 unit copies of the core resistor, so the drop is 8.5 times nr (the core's drop across its resistor) at any resistor corner. sref is 0.87 of the VBE of a pnp_05v5_W0p68L0p68, fed from vdds through a resistor. The threshold is then 0.87 (VBE + 9.8 nr), a bandgap sum, and it moves only with the spread of nr itself, about 8% between ss and ff. It lies between 1175 and 1242 mV on the 1 ms and 10 us ramps at the locked corners and at the crossed corners of runs/crossed (table below and doc/failures/bias-ok-crossed-passives.md). The resistor copies must stay units, because one long resistor of the same value has a smaller share of contact resistance and leaves a 30 mV temperature slope. A small extra sink on sdiv is on while the comparator reads low, which gives 20 to 35 mV of hysteresis. sref drives the diode side of the comparator and sdiv the output side, so a "good" reading needs sdiv's device to pull the output down against the mirror. A second stage and two inverters make the output rail to rail.
+The held value moves with the supply, because the OTA's hold gain rises with headroom, so bias_ok must wait until the supply is close to its working range and not only until the bias can run. The supply detector compares two nodes on vdds, a copy of vdd behind a small PMOS switch (vdd rather than vdda, because the header's drop differs by up to 70 mV between corners). sdiv is vdds less a PTAT drop: half the core current, taken by a half replica of n2 and its resistor, flows through 15 unit copies of the core resistor, so the drop is 7.5 times nr (the core's drop across its resistor) at any resistor corner. sref is 0.87 of the VBE of a pnp_05v5_W0p68L0p68, fed from vdds through a resistor. The threshold is then 0.87 (VBE + 8.6 nr), a bandgap sum, which moves only with the spread of nr itself (about 8% between ss and ff) and is flat from 0 to 70 C. The resistor copies must stay units, because one long resistor of the same value has a smaller share of contact resistance and leaves a 30 mV temperature slope. A small extra sink on sdiv is on while the comparator reads low, so bias_ok falls 25 to 35 mV below the supply at which it rose.
+
+The drop also multiplies the mismatch of nr, which comes from the core's NMOS pair and PMOS mirror (2.2 mV sigma), by about eight. The level therefore spreads by about 22 mV (one sigma), and the drop's length is set so that the mean plus three sigma stays below the 1.25 V minimum supply at every corner. A 17-unit drop put the level 21 mV under 1.25 V at ff and 70 C, and 4 of 20 mismatch samples never raised bias_ok on a slow ramp (doc/failures/bias-ok-level-mismatch.md). Where the diode pair sets the level (ss and sf with low passives at 0 C) its spread is about 10 mV. sref drives the diode side of the comparator and sdiv the output side, so a "good" reading needs sdiv's device to pull the output down against the mirror. A second stage and two inverters make the output rail to rail.
 
 The four detectors feed a NAND whose output z falls through a 1 uA core copy against 35 fF, so every detector must read good for 15 to 85 ns before the Schmitt trigger follows. After en, vr rises, overshoots and settles, and the switch replica reads good on the way up and bad during the overshoot. Without the delay bias_ok gives three edges there at most corners. The capacitor goes to vdd, so z follows a supply ramp instead of holding bias_ok high before the pull-ups can conduct.
 
 The current detector's pull-up is a resistor, not a current copy, so below about 0.8 V, where every device is subthreshold, it still reads the core as off and bias_ok stays low.
 
-The held value moves with the supply, because the OTA's hold gain (42 to 46 dB) follows the headroom. On the wake bench's 10 us ramp the supply detector trips near 1.2 V, well before the ramp ends, and with it alone the first valid sample read 1.54% off its settled value at ff_hot and 0.27% at tt. The supply slew detector keeps bias_ok low while the supply still rises. A 2 pF MIM capacitor from vdd feeds a diode-connected NMOS (rd), whose copy pulls rg low against a 0.1 uA PMOS source from the core, so rg reads bad while vdd rises faster than about 0.05 V/us. When the ramp stops, the diode current dies away as 1/t, and rg reads good 0.4 to 1.1 us after the end of a 10 us ramp and 0.8 to 1.6 us after a 0.1 us ramp (startup bench, all four corners). With en rising on a steady supply the capacitor carries no current, so the wake-up from en is unchanged. Once bias_ok is high the bias_ok logic ignores rg, so supply ripple in operation can never drop bias_ok. On a ramp much slower than 10 us (the 1 ms ramp of startup_slow) the slew is below the detector's threshold, and the first valid sample still comes near the supply detector's threshold.
+The held value moves with the supply, because the OTA's hold gain (42 to 46 dB) follows the headroom. On the wake bench's 10 us ramp the supply detector trips near 1.2 V, well before the ramp ends, and with it alone the first valid sample read 1.54% off its settled value at ff_hot and 0.27% at tt. The supply slew detector keeps bias_ok low while the supply still rises. A 2 pF MIM capacitor from vdd feeds a diode-connected lvt NMOS (rd), whose copy pulls rg low against a 0.1 uA PMOS source from the core, so rg reads bad while vdd rises faster than about 0.05 V/us. An lvt clamp from rd to vss empties the capacitor when the supply collapses, because the charge that rd's junctions would leave on it kept the detector blind on the next ramp until vdd neared 1.2 V (doc/failures/slew-detector-after-collapse.md). When the ramp stops, the diode current dies away as 1/t, and rg reads good 0.4 to 1.1 us after the end of a 10 us ramp and 0.8 to 1.6 us after a 0.1 us ramp (startup bench, all four corners). With en rising on a steady supply the capacitor carries no current, so the wake-up from en is unchanged. Once bias_ok is high the bias_ok logic ignores rg, so supply ripple in operation can never drop bias_ok. On a ramp much slower than 10 us (the 1 ms ramp of startup_slow) the slew is below the detector's threshold, and the first valid sample still comes near the supply detector's threshold.
 
 ### Power-down
 
@@ -83,32 +85,31 @@ With en low the header and the supply detector's own switch are off, vdda and ev
 
 ### Results
 
-Figures from benches/startup.sp (startup) and benches/startup_slow.sp (startup_slow), `signoff sim signoff/sampler.toml BENCH --corner C`, run by hand on the cell of commit 899e509, schematic. The start-up times after en are the same in the clean-clone CI run on b15b84b.
+Figures from benches/startup.sp (startup) and benches/startup_slow.sp (startup_slow), run by `python3 runs/crossed/crossed.py run --bench startup --bench startup_slow` on commit 873ea5f, schematic. The level over mismatch comes from benches/supply_level.sp (supply_level), 20 samples at 1.25 V, 0 and 70 C, by `signoff sim runs/crossed/sampler.toml supply_level --corner C --at vdd=1.25 --samples 20` on commit f4a0080, whose supply detector is the same (the ff_hot rows read the same on 873ea5f).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Sink current ib_a (uA) | 19.65 | 15.30 | 18.63 | 26.62 |
-| Start-up after en (ns) | 113 | 168 | 147 | 100 |
-| Start-up after 0.1 us ramp (ns) | 92 | 149 | 130 | 68 |
+| Start-up after en (ns) | 113 | 300 | 139 | 98 |
+| Start-up after 0.1 us ramp (ns) | 96 | 148 | 128 | 71 |
 | Start-up after 10 us ramp (ns) | 0 | 0 | 0 | 0 |
-| Vr at the end of a track, both channels at 40 MS/s (mV) | 329.2 | 326.6 | 317.8 | 334.0 |
+| Vr at the end of a track, both channels at 40 MS/s (mV) | 329.3 | 326.6 | 317.9 | 334.0 |
 | Vr unloaded, 1.25 and 1.45 V (mV) | 314 / 334 | 321 / 341 | 313 / 333 | 314 / 332 |
-| Vg at the end of a track (mV) | 248.4 | 226.4 | 227.3 | 268.0 |
-| Supply current, enabled (uA) | 184 | 145 | 163 | 241 |
+| Vg at the end of a track (mV) | 249.9 | 228.4 | 229.5 | 269.1 |
+| Supply current, enabled (uA) | 206 | 163 | 181 | 268 |
 | Supply current, power-down (uA) | 0.0007 | 0.00003 | 0.0011 | 0.073 |
-| bias_ok threshold, 10 us ramp (mV) | 1215 | 1196 | 1197 | 1242 |
-| bias_ok threshold, 1 ms ramp (mV) | 1197 | 1175 | 1178 | 1229 |
-| bias_ok falling threshold, dc sweep (mV) | 1171 | 1175 | 1155 | 1195 |
-| ib_a when bias_ok rises on the 1 ms ramp (% of final) | 97.2 | 96.2 | 97.5 | 97.0 |
-| bias_ok after en (ns) | 104 | 241 | 174 | 28 |
+| bias_ok level, 1 ms ramp (mV) | 1128 | 1174 | 1101 | 1150 |
+| ib_a when bias_ok rises on the 1 ms ramp (% of final) | 94.4 | 96.2 | 93.6 | 95.0 |
+| bias_ok after en (ns) | 104 | 239 | 174 | 49 |
+| Level at 1.25 V over 20 samples, mean plus three sigma, 0 C / 70 C (mV) | 1190 / 1192 | 1203 / 1172 | 1203 / 1172 | 1218 / 1217 |
 
-At the eleven crossed corners of runs/crossed the threshold lies between 1200 and 1242 mV on the 10 us ramp and between 1175 and 1229 mV on the 1 ms ramp, with one edge in every case (doc/failures/bias-ok-crossed-passives.md).
+At the eleven crossed corners of runs/crossed the level on the 1 ms ramp lies between 1073 mV (sf_hot_hv) and 1215 mV (ss_cold_lowrc), with one edge in every case. The tables of runs/crossed/README.md give every corner and the mismatch runs there.
 
-A start-up time of 0 means ib_a was already within 1% of its final value when vdd reached 99% of its own. The unloaded Vr row and the falling threshold come from dc sweeps of bias_gen alone in plain ngspice runs, not from a signoff bench, and the unloaded Vr row predates the present supply detector. At ss_cold the diode pair (about 1177 mV there) sets bias_ok, so it has no hysteresis at that corner. Vr and Vg sit 0.1 to 0.4 mV higher than with the earlier detector, whose divider loaded vdda. bias_ok rises exactly once after en and on every ramp (the startup benches count the edges of each case). On the 0.1 us ramp it rises after the supply is complete (the startup bench prints the supply at that moment). On a slow ramp ib_a keeps following vdd by a few percent, so bias_ok is ahead of it there (up to 0.9 us on the 10 us ramp at ff_hot).
+A start-up time of 0 means ib_a was already within 1% of its final value when vdd reached 99% of its own. The 300 ns after en at ss_cold comes from the integration, not the bias: there ib_a alternates by about 0.7% from one 2 ns time step to the next for about 0.3 us, and the same run with gear integration reads 160 ns, as does the cell before the slew detector's last change. The unloaded Vr row comes from dc sweeps of bias_gen alone in plain ngspice runs, not from a signoff bench, and predates the present supply detector. ss_cold and ss_hot share their 1.25 V row at 0 and 70 C, because the supply_level rows set the temperature. At ss_cold the diode pair (about 1176 mV there) sets bias_ok, so it has no hysteresis at that corner. The two Vg ladders draw 18 to 27 uA of the supply current, and the hvt header is wide enough that vdda sits where it did with one ladder. bias_ok rises exactly once after en and on every ramp (the startup benches count the edges of each case). On the 0.1 us ramp it rises after the supply is complete (the startup bench prints the supply at that moment). On a slow ramp ib_a keeps following vdd by a few percent, so bias_ok is ahead of it there (up to 0.9 us on the 10 us ramp at ff_hot).
 
-The supply current includes the buffer's share of the switched Vr load. At tt it is 184 uA, or 0.25 mW, of which the supply detector takes about 19 uA. The sink current moves by 2.7% from 1.25 to 1.45 V at tt (dc sweep).
+The supply current includes the buffer's share of the switched Vr load. At tt it is 206 uA, or 0.28 mW, of which the supply detector takes about 19 uA. The sink current moves by 2.7% from 1.25 to 1.45 V at tt (dc sweep).
 
-The threshold's mismatch is not simulated. The estimate for the earlier detector (3.6 mV at the comparator's input, one sigma) has not been redone for the pnp, the 0.87 divider and the resistor copies. The comparator's input now maps one to one onto the supply, where the earlier divider scaled it by 1.75.
+On a ramp slower than the slew detector's threshold, bias_ok rises at the level above while the supply and the bias current still rise, at sf_hot_hv with ib_a at 74% of its final value. The held value on such a ramp is not measured.
 
 The Vr buffer's loop, from benches/vr_loop.sp (vr_loop), `signoff sim signoff/sampler.toml vr_loop --corner C`, schematic. The bench breaks the loop at vr_sense with a 1 GH choke and a 1 F injection capacitor, and loads vr with the top level's wiring and two channels whose phases are held in track or hold. The table gives the worst of three loads: both channels in track (C1 of both halves of both channels through the Vr switches), channel A alone, and neither. Both channels in track is the worst at every corner.
 

@@ -6,7 +6,7 @@ Each channel is a cross-coupled, offset-compensated reset-opamp sample-and-hold 
 
 The held value is the differential output at the end of hold minus the differential output at the end of the reset before it. The next stage takes C_L times that difference as charge, so the OTA's offset drops out, and every gain, offset and SNDR figure below is taken on the held value.
 
-A bias generator (constant-gm core with start-up) feeds both channels and makes Vr and Vg, and it raises bias_ok once the bias runs and the supply is high enough. Each channel's clock phases come from its own phase generator of kit logic cells, which gates the common clock with the channel's select and run signals. A SystemVerilog controller sequences the wake-up and raises valid. It is simulated from its RTL inside the ngspice transient (through d_cosim), and its routed netlist is timed at the kit's slow and fast corners. One channel is drawn, and the sign-off benches simulate both channels from its extraction.
+A bias generator (constant-gm core with start-up) feeds both channels and makes Vr and one Vg for each channel, and it raises bias_ok once the bias runs and the supply is high enough. Each channel's clock phases come from its own phase generator of kit logic cells, which gates the common clock with the channel's select and run signals. A SystemVerilog controller sequences the wake-up and raises valid. It is simulated from its RTL inside the ngspice transient (through d_cosim), and its routed netlist is timed at the kit's slow and fast corners. One channel is drawn, and the sign-off benches simulate both channels from its extraction.
 
 ## Pins
 
@@ -53,7 +53,7 @@ A channel samples on the falling edge of clk that ends its track. In 40 MS/s mod
 The sequence after en rises, with the times of the wake bench at ss_cold in {{run}}:
 
 1. en reaches the bias generator through a kit buffer, and the clock gate at the pin starts passing clk.
-2. The bias generator starts, and bias_ok rises once the core current, the headroom of the input pair and the switches, and the supply all read good. On a supply ramp with en high, bias_ok also waits until the supply has stopped rising faster than about 0.05 V/us, and for the supply level. On the 1 ms ramp of the startup benches of {{run}} it rose at {{startup_slow/ff_hot:bias_ok_vdd_mv|.0f}} mV at ff_hot and at {{startup_slow/ss_cold:bias_ok_vdd_mv|.0f}} mV at ss_cold, where the headroom detector sets it. Device mismatch spreads the level by about 22 mV (one sigma), and on fast silicon at 1.25 V its mean plus three sigma stays below the minimum supply (rows bias_ok_low_supply and bias_ok_level_spread below). bias_ok falls again about 30 mV below the level at which it rose.
+2. The bias generator starts, and bias_ok rises once the core current, the headroom of the input pair and the switches, and the supply all read good. On a supply ramp with en high, bias_ok also waits until the supply has stopped rising faster than about 0.05 V/us, and for the supply level. On the 1 ms ramp of the startup benches of {{run}} it rose at {{startup_slow/ff_hot:bias_ok_vdd_mv|.0f}} mV at ff_hot and at {{startup_slow/ss_cold:bias_ok_vdd_mv|.0f}} mV at ss_cold, where the headroom detector sets it. Device mismatch spreads the level by about 22 mV (one sigma), and on fast silicon at 1.25 V its mean plus three sigma stays below the minimum supply (rows bias_ok_low_supply and bias_ok_level_spread below). bias_ok falls again 25 to 35 mV below the level at which it rose.
 3. The controller is held in reset while en and bias_ok are not both high. After the reset is released through two flip-flops, the channels start running 100 ns later, and valid rises 400 ns after that (4 and 16 clock cycles at 40 MS/s, 2 and 8 at 20 MS/s). valid rises on a falling clock edge that hands the next track to channel A.
 4. At ss_cold the first sample within 0.1% of its settled value came {{wake/ss_cold:en_time_ns|.0f}} ns after en, and valid rose {{wake/ss_cold:en_valid_ns|.0f}} ns after en, {{wake/ss_cold:en_margin_ns|.0f}} ns after that sample.
 

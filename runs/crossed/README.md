@@ -293,6 +293,38 @@ The misses of channel_settling at ff_hot_lv and fs_hot_hv above were found on th
 
 The row is met at every corner, so it has left the pending list. The margin is smallest at ss_cold_hv (0.091%) and ff_hot_lv (-0.083%). The merged-finger netlist that the whole circuit simulates reads -0.080% at ff_hot_lv (`signoff sim runs/crossed/sampler.toml channel`), close to the unmerged extraction's -0.083%. The three design attempts recorded against the old miss (runs/attempts/crossed_channel_settling-1.md to -3.md) were made on the schematic, which met the row at both corners before and after, and none was adopted. The xqp headroom that they address is still the cause of the low hold gain (hold_gain).
 
+## The supply level over mismatch
+
+supply_level (benches/supply_level.sp) ramps the supply to 1.25 V over 1 ms with en high, holds it for 20 us, then rises on to 1.45 V and falls to 1.0 V at the same slope. It was run on commit f4a0080 over 20 mismatch samples at 0 and 70 C at the corners below (`signoff sim runs/crossed/sampler.toml supply_level --corner C --at vdd=1.25 --samples 20`, four runs at a time on cores 4 to 7, 2026-12-21). The rows' own temperatures replace the corner's, so ss_hot, ss_hot_lowrc, ff_hot_lv, ff_cold and ff_cold_lv repeat rows of the table and were left out. "Never rose" counts the samples in which bias_ok was still low at the end of the flat top, and "Extra edges" those in which bias_ok had more than one rise and one fall.
+
+| Corner | Temperature (C) | Never rose | Level, mean (mV) | Sigma (mV) | Mean plus three sigma (mV) | Least to greatest (mV) | Falling level, mean (mV) | Extra edges |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0 of 20 | 1131 | 19.8 | 1190 | 1097 to 1159 | 1115 | 0 |
+| tt | 70 | 0 of 20 | 1126 | 21.9 | 1192 | 1081 to 1155 | 1100 | 0 |
+| ss_cold | 0 | 0 of 20 | 1176 | 9.1 | 1203 | 1156 to 1189 | 1175 | 0 |
+| ss_cold | 70 | 0 of 20 | 1103 | 23.1 | 1172 | 1057 to 1134 | 1082 | 0 |
+| ff_hot | 0 | 0 of 20 | 1152 | 22.0 | 1218 | 1107 to 1180 | 1126 | 0 |
+| ff_hot | 70 | 0 of 20 | 1152 | 21.7 | 1217 | 1106 to 1180 | 1120 | 0 |
+| ss_cold_lowrc | 0 | 0 of 20 | 1216 | 9.4 | 1245 | 1197 to 1230 | 1216 | 0 |
+| ss_cold_lowrc | 70 | 0 of 20 | 1137 | 24.3 | 1210 | 1085 to 1171 | 1122 | 0 |
+| ff_hot_highrc | 0 | 0 of 20 | 1122 | 21.7 | 1187 | 1078 to 1149 | 1096 | 0 |
+| ff_hot_highrc | 70 | 0 of 20 | 1115 | 21.0 | 1178 | 1072 to 1142 | 1085 | 0 |
+| sf_cold_lv | 0 | 0 of 20 | 1187 | 9.3 | 1215 | 1167 to 1201 | 1187 | 0 |
+| sf_cold_lv | 70 | 0 of 20 | 1096 | 34.0 | 1198 | 1029 to 1133 | 1069 | 0 |
+| fs_cold_lv | 0 | 0 of 20 | 1107 | 52.4 | 1264 | 904 to 1145 | 1104 | 1 |
+| fs_cold_lv | 70 | 0 of 20 | 1079 | 110.5 | 1410 | 758 to 1139 | 1090 | 2 |
+| sf_hot_hv | 0 | 0 of 20 | 1228 | 9.7 | 1257 | 1207 to 1241 | 1227 | 0 |
+| sf_hot_hv | 70 | 0 of 20 | 1101 | 41.5 | 1226 | 1049 to 1165 | 1083 | 0 |
+| fs_hot_hv | 0 | 0 of 20 | 1142 | 55.1 | 1307 | 924 to 1178 | 1144 | 1 |
+| fs_hot_hv | 70 | 0 of 20 | 1040 | 174.0 | 1562 | 770 to 1178 | 1135 | 6 |
+
+startup and startup_slow at all fifteen corners on commit 873ea5f, which adds the slew detector's mend (`python3 runs/crossed/crossed.py run --bench startup --bench startup_slow`, cores 0 and 1) met bias_startup with one bias_ok edge in every case. The longest start-up, 300 ns after en at ss_cold, is integration ringing on the sink current (doc/failures/slew-detector-after-collapse.md), and the next is 181 ns at sf_cold_lv. On the 1 ms ramp bias_ok rose between 1073 mV (sf_hot_hv) and 1215 mV (ss_cold_lowrc). At sf_hot_hv ib_a was then at 74% of its final value, and at 93 to 98% at every other corner. settle at ff_hot_lv read 0.063% on f4a0080 (doc/failures/shared-vg-hold-settling.md). The probe ramp_detectors puts bias_gen alone on the wake bench's supply collapse and 10 us ramp. On the cell of 873ea5f it ran at tt, ss_cold, ss_cold_hv, ff_hot, ff_cold, ff_cold_lv, fs_cold_lv and fs_hot_hv, and the slew detector read bad from a supply of 0.09 to 0.65 V on, below the level at every one of them.
+
+Two faults of the level are open, and neither was mended here.
+- Where the diode pair sets the level (ss and sf with low passives at 0 C), it lies at 1216 to 1228 mV with about 9.5 mV of spread, so its mean plus three sigma reaches 1245 mV at ss_cold_lowrc and 1257 mV at sf_hot_hv, over the 1.25 V minimum supply there. Every sample rose.
+- At the fs corners, and at fs_hot_hv in 6 of 20 samples at 70 C, bias_ok rises once at 0.75 to 0.9 V on the 1 ms ramp and falls again, and only then rises at its level. In two such samples at fs_hot_hv and 70 C the pulse lasted 13 and 30 us, long enough for the controller to leave reset and raise valid at about 0.78 V. The previous cell shows the same pulses at fs_hot_hv (0.76 V in the lowest sample), so they do not come from the shorter drop. The locked corners do not show them (bias_ok_single_edge), and startup_slow at fs_hot_hv without mismatch gives one edge.
+These samples spread the level's figures at the fs corners in the table above.
+
 ## Not run
 
-sample40, sample20, wake, wake_ramp, powerdown, feedthrough, offset and startup_slow were not run at the crossed corners, nor any bench with mismatch samples. The rows that only those benches hold (hold_common_mode, valid_after_settling, wake_up, feedthrough, offset_mismatch and the whole-circuit SNDR rows among them) have no crossed figure.
+sample40, sample20, wake, wake_ramp, powerdown, feedthrough and offset were not run at the crossed corners, nor any bench with mismatch samples but supply_level. The rows that only those benches hold (hold_common_mode, valid_after_settling, wake_up, feedthrough, offset_mismatch and the whole-circuit SNDR rows among them) have no crossed figure.
