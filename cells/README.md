@@ -8,7 +8,7 @@ sampler_core holds both channels with the clock buffer, bias_gen, the two phase_
 
 Each channel (sh_channel) is the cross-coupled, offset-compensated reset-opamp sample-and-hold of "1.2-V, 10-bit, 60-360 MS/s time-interleaved pipelined analog-to-digital converter in 0.18 um CMOS with minimised supply headroom" (Sin, U and Martins), section 3.1, built around one sh_ota and one sh_cmfb. Per half, the input reaches vx through a 2 kOhm res_high_po resistor (2 um wide). In track and reset (phi1) C1 samples vx against Vr, the OTA output is shorted to its own virtual ground, and C2 sits between the two virtual grounds and stores the OTA offset. The Vr switch opens first, on phi1e, and sets the sampling instant. In hold (phi2) S1 grounds vx, C1 joins the virtual ground and its charge moves to C3, while C2 now hangs from the other half's vx and cancels the residue that S1 and R leave there. C1 = C2 = C3 = 0.5 pF of cap_mim_m3_1 per half, and every switch is an nfet_01v8_lvt whose channel stays below 0.45 V while it conducts.
 
-The held value is the output difference at the end of hold minus the one at the reset level, and equals the input difference at the sampling instant, less a gain error of about 3/A_hold. The hold CM is 3 Vg - Vr + Vin,cm, so Vg = 0.185 VDD and Vr = 0.33 V put it near mid-supply. We kept Vg at 0.25 V (no CM-injection capacitor).
+The held value is the output difference at the end of hold minus the one at the reset level, and equals the input difference at the sampling instant, less a gain error of about 3/A_hold. On the drawn channel it also carries an offset that both channels share, 13.0 mV on average at tt in the offset bench (held_a_mv, clean-clone CI run on commit 26114c7). The hold CM is 3 Vg - Vr + Vin,cm, so Vg = 0.185 VDD and Vr = 0.33 V put it near mid-supply. We kept Vg at 0.25 V (no CM-injection capacitor).
 
 | Pin | Function |
 |---|---|

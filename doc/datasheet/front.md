@@ -4,7 +4,7 @@ biaxial-sampler is a two-channel time-interleaved sample-and-hold in SKY130, the
 
 Each channel is a cross-coupled, offset-compensated reset-opamp sample-and-hold ("1.2-V, 10-bit, 60-360 MS/s time-interleaved pipelined analog-to-digital converter in 0.18 um CMOS with minimised supply headroom", Sin, U and Martins, section 3.1). In track the input reaches the channel through a 2 kOhm resistor per side and is sampled on C1 against the reference Vr, while the OTA is reset in unity gain and stores its offset on C2. In hold a switch (S1) grounds the resistor's far end, C1 joins the OTA's virtual ground and its charge moves to the feedback capacitor C3. C2 now hangs from the other half's input node and cancels the share of the input that R and S1 leave there. C1, C2 and C3 are 0.5 pF each per side, and every switch is a low-threshold NMOS near ground. The OTA is a single-stage current-mirror amplifier with a switched-capacitor common-mode loop.
 
-The held value is the differential output at the end of hold minus the differential output at the end of the reset before it. The next stage takes C_L times that difference as charge, so the OTA's offset drops out, and every gain, offset and SNDR figure below is taken on the held value.
+The held value is the differential output at the end of hold minus the differential output at the end of the reset before it. The next stage takes C_L times that difference as charge, so the OTA's offset drops out, and every gain, offset and SNDR figure below is taken on the held value. The drawn channel still adds an offset of its own, the same in both channels (13.0 and 12.9 mV on average at tt in the offset bench of {{run}}), which the next stage must accept.
 
 A bias generator (constant-gm core with start-up) feeds both channels and makes Vr and one Vg for each channel, and it raises bias_ok once the bias runs and the supply is high enough. Each channel's clock phases come from its own phase generator of kit logic cells, which gates the common clock with the channel's select and run signals. A SystemVerilog controller sequences the wake-up and raises valid. It is simulated from its RTL inside the ngspice transient (through d_cosim), and its routed netlist is timed at the kit's slow and fast corners. One channel is drawn, and the sign-off benches simulate both channels from its extraction.
 
