@@ -16,7 +16,9 @@ xmen2p en_i en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 
 * switched analog supply
 * Every analog pmos sits on vdda, so power-down leaves only this hvt header
-* across the supply and every analog node can go to vss.
+* across the supply and every analog node can go to vss. At 40 um the two
+* Vg ladders' current lifted the diode-pair detector's level by 8 mV at ss
+* with low passives.
 xmhdr vdda en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=46 l=0.15 ad=13.34 as=13.34 pd=92.58 ps=92.58
 xmhdrpd vdda en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -128,7 +130,7 @@ xmsj sdiv vbn sjs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.5
 xrsj1 sjs sj1 vss sky130_fd_pr__res_high_po w=1 l=13.2
 xrsj2 sj1 vss vss sky130_fd_pr__res_high_po w=1 l=13.2
 
-* hysteresis, about 30 mV
+* hysteresis, 25 to 35 mV
 * About 5% of the ptat sink, switched in while sg reads bad.
 xmsh1 sdiv vbn shm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.7 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsh2 shm sbad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -182,11 +184,10 @@ xmsc2pd sc2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * source. After a ramp the diode current dies away as 1/t, which takes about
 * 0.7 us. Once bias_ok is high the bias_ok logic ignores rg, so supply
 * ripple in operation can never drop bias_ok.
-* A supply collapse used to leave the capacitor charged to rd's junction
-* clamp, about 0.5 V, so the next ramp held rd below its diode's threshold
-* and the detector read good until vdd neared 1.2 V. The lvt clamp xmrc
-* empties it within the collapse, and the lvt diode pair reads a ramp from
-* well below 1 V.
+* xmrc keeps rd near vss when the supply collapses. Otherwise the capacitor
+* keeps about 0.5 V, which holds rd below the diode's threshold on the next
+* ramp until vdd nears 1.2 V, and the detector reads good through most of
+* it. The lvt diodes conduct from a lower rd.
 xcr vdd rd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xmrd rd rd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrm rg rd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -237,8 +238,8 @@ xmb2n bias_ok ok2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 xmb2p bias_ok ok2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * vg ladders, one a channel
-* Each channel's CMFB follows its Vg through the hold, so a shared Vg
-* carried the kick of one channel's track start into the other's hold.
+* Each channel's CMFB follows its Vg through the hold, and a shared Vg
+* would carry the kick of one channel's track start into the other's hold.
 xrl2a vdda vg_a vss sky130_fd_pr__res_high_po w=1 l=147.7
 xrl1a vg_a vss vss sky130_fd_pr__res_high_po w=1 l=33.6
 xmvgpda vg_a en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
